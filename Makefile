@@ -1,0 +1,40 @@
+# ==============================================================================
+# Makefile  build and test targets of the VASHI project
+# ==============================================================================
+
+ROOT     := $(abspath .)
+COSIM    := build/cosim
+RTL      := rtl/step_ctrl_cosim.sv rtl/step_ctrl.sv
+PYTHON   ?= python3
+
+.PHONY: all build cosim test clean
+
+all: build
+
+build: cosim
+
+# ------------------------------------------------------------------------------
+# Controller library for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM)/step_ctrl_cosim.so
+
+# vlnggen names its library after the first source ending in .v, so with .sv
+# sources it writes a bare ".so", which is renamed here.
+$(COSIM)/step_ctrl_cosim.so: $(RTL)
+	rm -rf $(COSIM)/vlnggen
+	mkdir -p $(COSIM)/vlnggen
+	cd $(COSIM)/vlnggen && ngspice vlnggen -- --top-module step_ctrl_cosim \
+	    $(addprefix $(ROOT)/,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(COSIM)/vlnggen/.so || (cat $(COSIM)/vlnggen/vlnggen.log; false)
+	mv $(COSIM)/vlnggen/.so $@
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(COSIM)

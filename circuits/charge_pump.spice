@@ -1,0 +1,115 @@
+* ==============================================================================
+* charge_pump.spice  replica-scaled current-steering gate pump
+* ==============================================================================
+
+.subckt charge_pump up dn en vref vg nbias pbias vin vss
+
+* ------------------------------------------------------------------------------
+* Enable and logic
+* ------------------------------------------------------------------------------
+xinv_en    en        vss vss vin vin en_b      sky130_fd_sc_hd__inv_1
+xinv_up    up        vss vss vin vin up_b      sky130_fd_sc_hd__inv_1
+xor_dn     dn start  vss vss vin vin dn_on     sky130_fd_sc_hd__or2_1
+xinv_dn    dn_on     vss vss vin vin dn_off    sky130_fd_sc_hd__inv_1
+
+* start-up latch, cleared by the first fall of dn or the first rise of up
+xinv_clk   dn        vss vss vin vin dn_fall   sky130_fd_sc_hd__inv_1
+xff_dn     dn_fall vin en vss vss vin vin seen_dn  sky130_fd_sc_hd__dfrtp_1
+xff_up     up      vin en vss vss vin vin seen_up  sky130_fd_sc_hd__dfrtp_1
+xnor_st    seen_dn seen_up vss vss vin vin start   sky130_fd_sc_hd__nor2_1
+xinv_st    start     vss vss vin vin start_b   sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Reference, 4 uA from vref
+* ------------------------------------------------------------------------------
+* enable switch on the vref side, where a pfet keeps its overdrive at ss_cold
+xmen_ref   rref_p en_b vref vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrref      rref_p nref vss  sky130_fd_pr__res_high_po_0p35 l=160
+* four unit diodes
+xmnref     nref nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xmnref_off nref en_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Comparator bias, 1 uA each
+* ------------------------------------------------------------------------------
+xmnpb      pbias nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppb      pbias pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmppb_off  pbias en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpnb      nbias pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnnb      nbias nbias vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnnb_off  nbias en_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Replica, 1/1500 of the pass device
+* ------------------------------------------------------------------------------
+xmrep      rep_hi vg vin vin  sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The cascode holds the replica drain near the output level, because the
+* kit pfet has enough DIBL to double the replica current at a 1.6 V drop.
+xmrep_cas  rep nref rep_hi vin  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn1       rep rep vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1_off   rep en_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up kick, 3 uA into the replica diode drives the pump to its limits
+xmpkick    kick pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+* long switch, since a short one leaks more than the light-load replica at ff_hot
+xmskick    rep start_b kick vin  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Gain of 10 with the 4 uA limit
+* ------------------------------------------------------------------------------
+* The limiter cascodes the x10 mirror, so the branch current is the lesser of
+* 10 Irep and one copy of the reference.
+xmn2       lim rep vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xmnlim     mid nref lim vss  sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 m=4
+xmp1       mid mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1_off   mid en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy for the down side
+xmp2       ndn mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn3       ndn ndn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Down current, 15 copies (60 uA) plus a 1 uA floor
+* ------------------------------------------------------------------------------
+xmdn       sdn ndn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+xmdn_fl    sdn nbias vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdn       vg dn_on sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdn_dump  vin dn_off sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Up current, 12 copies (48 uA) plus a 1 uA floor
+* ------------------------------------------------------------------------------
+xmup       sup mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+xmup_fl    sup pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsup       vg up_b sup vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsup_dump  vss up sup vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Gate clamp while disabled
+* ------------------------------------------------------------------------------
+xmclamp    vg en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+cw_en_b     en_b     vss 2f
+cw_up_b     up_b     vss 2f
+cw_dn_on    dn_on    vss 2f
+cw_dn_off   dn_off   vss 2f
+cw_dn_fall  dn_fall  vss 2f
+cw_seen_dn  seen_dn  vss 2f
+cw_seen_up  seen_up  vss 2f
+cw_start    start    vss 2f
+cw_start_b  start_b  vss 2f
+cw_rref_p   rref_p   vss 2f
+cw_nref     nref     vss 2f
+cw_rep      rep      vss 2f
+cw_rep_hi   rep_hi   vss 2f
+cw_kick     kick     vss 2f
+cw_lim      lim      vss 2f
+cw_mid      mid      vss 2f
+cw_ndn      ndn      vss 2f
+cw_sdn      sdn      vss 2f
+cw_sup      sup      vss 2f
+
+.ends charge_pump

@@ -1,0 +1,133 @@
+* ==============================================================================
+* cmp_pair.spice  interleaved auto-zeroed inverter comparators
+* ==============================================================================
+
+.subckt cmp_pair in ref phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
++ above below vin vss
+
+xenb       en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Comparator A
+* ------------------------------------------------------------------------------
+
+* input capacitor and plate switches
+* 100 fF keeps the reset-switch charge near 0.3 mV and the ref load small
+xcin_a    plate_a gate_a sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsref_a   plate_a  azd_a_b  ref      vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsin_a    plate_a  azd_a    in       vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The plate moves from ref to in one delay cell after the reset switch opens,
+* so the stage never auto-zeroes on part of the input step.
+xdly_a    az1 vss vss vin vin azd_a sky130_fd_sc_hd__dlygate4sd3_1
+xdlyi_a   azd_a vss vss vin vin azd_a_b sky130_fd_sc_hd__inv_1
+
+* reset switch, minimum complementary pair so the two channel charges cancel
+xrn_a     out1_a   az1      gate_a   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp_a     out1_a   az1_b    gate_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* first stage, pull-up starved at 2x pbias, pull-down sets the trip point
+xe1_a     top1_a   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_a     src1_a   pbias    top1_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_a     out1_a   gate_a   src1_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1_a     out1_a   gate_a   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* second stage, half the current and half the nfet width, so its trip point
+* sits on the first stage's auto-zero level
+xe2_a     top2_a   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xz2_a     mid2_a   az1      top2_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_a     src2_a   pbias    mid2_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_a     outa     out1_a   src2_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2_a     outa     out1_a   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold low during auto-zero and while disabled
+xh_a      outa     az1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhe_a     outa     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_a    outa vss vss vin vin outa_n sky130_fd_sc_hd__inv_1
+
+* valid after the first whole masked phase, live while its phase is low
+xvalid_a  phi1_b vin en vss vss vin vin valid_a sky130_fd_sc_hd__dfrtp_1
+xlive_a   valid_a phi1_b vss vss vin vin live_a sky130_fd_sc_hd__and2_1
+* ------------------------------------------------------------------------------
+* Comparator B
+* ------------------------------------------------------------------------------
+
+* input capacitor and plate switches
+* 100 fF keeps the reset-switch charge near 0.3 mV and the ref load small
+xcin_b    plate_b gate_b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsref_b   plate_b  azd_b_b  ref      vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsin_b    plate_b  azd_b    in       vin  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The plate moves from ref to in one delay cell after the reset switch opens,
+* so the stage never auto-zeroes on part of the input step.
+xdly_b    az2 vss vss vin vin azd_b sky130_fd_sc_hd__dlygate4sd3_1
+xdlyi_b   azd_b vss vss vin vin azd_b_b sky130_fd_sc_hd__inv_1
+
+* reset switch, minimum complementary pair so the two channel charges cancel
+xrn_b     out1_b   az2      gate_b   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp_b     out1_b   az2_b    gate_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* first stage, pull-up starved at 2x pbias, pull-down sets the trip point
+xe1_b     top1_b   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_b     src1_b   pbias    top1_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1_b     out1_b   gate_b   src1_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1_b     out1_b   gate_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* second stage, half the current and half the nfet width, so its trip point
+* sits on the first stage's auto-zero level
+xe2_b     top2_b   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xz2_b     mid2_b   az2      top2_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_b     src2_b   pbias    mid2_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2_b     outb     out1_b   src2_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2_b     outb     out1_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold low during auto-zero and while disabled
+xh_b      outb     az2      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhe_b     outb     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_b    outb vss vss vin vin outb_n sky130_fd_sc_hd__inv_1
+
+* valid after the first whole masked phase, live while its phase is low
+xvalid_b  phi2_b vin en vss vss vin vin valid_b sky130_fd_sc_hd__dfrtp_1
+xlive_b   valid_b phi2_b vss vss vin vin live_b sky130_fd_sc_hd__and2_1
+* ------------------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------------------
+
+xabove     live_a outa live_b outb vss vss vin vin above sky130_fd_sc_hd__a22o_1
+xbelow     live_a outa_n live_b outb_n vss vss vin vin below sky130_fd_sc_hd__a22o_1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_plate_a   plate_a   vss 2f
+cw_gate_a    gate_a    vss 2f
+cw_azd_a     azd_a     vss 2f
+cw_azd_a_b   azd_a_b   vss 2f
+cw_out1_a    out1_a    vss 2f
+cw_top1_a    top1_a    vss 2f
+cw_src1_a    src1_a    vss 2f
+cw_top2_a    top2_a    vss 2f
+cw_mid2_a    mid2_a    vss 2f
+cw_src2_a    src2_a    vss 2f
+cw_outa      outa      vss 2f
+cw_outa_n    outa_n    vss 2f
+cw_valid_a   valid_a   vss 2f
+cw_live_a    live_a    vss 2f
+cw_plate_b   plate_b   vss 2f
+cw_gate_b    gate_b    vss 2f
+cw_azd_b     azd_b     vss 2f
+cw_azd_b_b   azd_b_b   vss 2f
+cw_out1_b    out1_b    vss 2f
+cw_top1_b    top1_b    vss 2f
+cw_src1_b    src1_b    vss 2f
+cw_top2_b    top2_b    vss 2f
+cw_mid2_b    mid2_b    vss 2f
+cw_src2_b    src2_b    vss 2f
+cw_outb      outb      vss 2f
+cw_outb_n    outb_n    vss 2f
+cw_valid_b   valid_b   vss 2f
+cw_live_b    live_b    vss 2f
+cw_en_b      en_b      vss 2f
+
+.ends cmp_pair

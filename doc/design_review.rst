@@ -1,0 +1,81 @@
+=====================
+VASHI design review
+=====================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked
+concrete cases by hand and reported faults that they could show. The plan was fixed for each, and the table below
+names the bench figure or test that now covers it. Figures are in the README's table of results.
+
+1. Findings on the plan
+=======================
+
+The first review found ten faults. Severity is that of the failing case before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A fixed 40 uA pump at 50 uA load overruns the dead zone after every event and settles into a limit cycle of
+       66 to 121 mV peak-to-peak.
+     - serious
+     - The pump current follows the pass current through a replica on vg (about Ipass/10, limited to 60 uA down and
+       50 uA up, floor about 1 uA), with a start-up latch.
+     - ``static`` bench: ``ripple_50u_mv``, ``ripple_100u_mv``, ``ripple_200u_mv`` at every corner (row ``ripple``).
+   * - 2
+     - A comparator unmasked half a gap after its auto-zero is still undecided, fires false pump pulses, parks the
+       output at VrefH and sets the test flag.
+     - serious
+     - Short auto-zero pulses at the start of each phase, each comparator masked for its whole phase, later inverters
+       held inactive during auto-zero, decision within 20 ns.
+     - ``hold`` bench: one pair of each polarity with ``phase_gen``, input 10 mV inside and outside each threshold,
+       ``false_pulses`` at every corner (project row ``hold_pulses``).
+   * - 3
+     - The gate swing at ff_hot with the MIM at its low corner gives 200 to 211 mV of undershoot.
+     - serious
+     - Pass device sized for an inversion coefficient of at most 0.7 at ff_hot, Cc of about 140 pF for eta of at least
+       0.90.
+     - ``coupling`` bench (row ``coupling``); ``step`` bench prints ``dvg_mv`` and ``eta`` beside ``undershoot_mv``.
+   * - 4
+     - The release from 10 to 0.5 mA returns on 9 to 15 uA of Iup and is still 35 to 73 mV off when the settling window
+       opens.
+     - serious
+     - Iup follows the pass current up to 50 uA.
+     - ``step`` bench: ``release_recovery_ns`` beside ``settled_pp_mv`` (row ``settling``).
+   * - 5
+     - A two-flop synchroniser misses a 40 to 60 ns trip of ``above`` about 60% of the time.
+     - serious
+     - ``above`` sets the flag asynchronously, ``start`` clears it, and the flag is synchronised afterwards.
+     - ``tests/test_step_ctrl.py``: pulses of 10, 30 and 60 ns at ten offsets within the clock period.
+   * - 6
+     - The pump's overrun after re-entry at ff_hot is 22 mV and crosses the dead zone.
+     - moderate
+     - The overrun criterion with the larger Cc and a 20 ns decision.
+     - ``step`` bench: ``reentry_margin_mv`` at ff_hot.
+   * - 7
+     - The threshold-error budget of 3 + 7 mV gave 10.7 mV for the worse of two comparators, and was run at tt only.
+     - moderate
+     - 4 mV systematic and 3 mV random for each comparator; 30 samples at all three corners.
+     - ``offset`` bench (row ``threshold_error``).
+   * - 8
+     - The ladder and the pump reference load vref beyond its port limit.
+     - moderate
+     - The vref port allows 12 uA and the taps are budgeted at 2.5 mV.
+     - ``static`` and ``quiescent`` benches print ``i_vref_ua``.
+   * - 9
+     - A plain bench current source drags vout below ground before enable, and slow start-up leaves the step bench
+       measuring an unsettled output at ss_cold.
+     - moderate
+     - Bench loads are B-sources with compliance, the step is at 9 us and the static loads start at 7 us.
+     - ``step`` bench prints ``startup_us`` (row ``startup``); ``measure/step.py`` fails when the output left the
+       static band in the microsecond before a measuring window.
+   * - 10
+     - At 50 uA and ff_hot the gate must sit about 0.1 V below vin, outside an up pump that stops at vin - 0.2 V.
+     - moderate
+     - The up pump pulls vg to within 50 mV of vin.
+     - ``static`` bench: ``vg_50u_v`` at ff_hot.

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# hold.py  false comparator pulses from the hold bench
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+# input levels of the three holds (V) and the band that counts as held
+INSIDE = 1.200
+ABOVE = 1.220
+BELOW = 1.180
+BAND = 0.002
+
+# logic threshold, half the lowest supply
+LOGIC = 0.81
+
+# time for the pair to settle after the input moves, and the shortest hold
+SETTLE = 150e-9
+MINIMUM_HOLD = 500e-9
+
+
+def load(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: garbled waveform table")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def windows(time, held):
+    """Settled start and end times of each hold, skipping the ramps that pass through a level."""
+    edges = np.diff(held.astype(int))
+    starts = list(time[1:][edges == 1])
+    ends = list(time[1:][edges == -1])
+    if held[0]:
+        starts.insert(0, time[0])
+    if held[-1]:
+        ends.append(time[-1])
+    spans = []
+    for start, end in zip(starts, ends):
+        if end - start < MINIMUM_HOLD:
+            continue
+        spans.append((start if start == time[0] else start + SETTLE, end))
+    return spans
+
+
+def rises(time, high, start, end):
+    """Rising edges inside [start, end], counting a high level at start as one."""
+    inside = (time >= start) & (time <= end)
+    level = high[inside]
+    if len(level) == 0:
+        return 0
+    return int(level[0]) + int(np.count_nonzero(~level[:-1] & level[1:]))
+
+
+def count(wave):
+    time = wave["time"]
+    above = wave["above"] > LOGIC
+    below = wave["below"] > LOGIC
+    vin = wave["in"]
+
+    parts = {"inside_pulses": 0, "above_drops": 0, "below_drops": 0, "other_pulses": 0}
+    spans = {name: windows(time, np.abs(vin - value) < BAND)
+             for name, value in (("inside", INSIDE), ("above", ABOVE), ("below", BELOW))}
+    if not all(spans.values()):
+        raise ValueError("input never holds one of the three levels")
+
+    for start, end in spans["inside"]:
+        parts["inside_pulses"] += rises(time, above, start, end) + rises(time, below, start, end)
+
+    # the asserted output must be high once settled and never fall
+    for name, asserted, other in (("above", above, below), ("below", below, above)):
+        for start, end in spans[name]:
+            parts["other_pulses"] += rises(time, other, start, end)
+            parts[f"{name}_drops"] += rises(time, ~asserted, start, end)
+    return parts
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "hold.dat")
+    wave = load(path)
+    for name in ("time", "in", "above", "below"):
+        if name not in wave:
+            raise ValueError(f"{path}: no column {name}")
+    parts = count(wave)
+    print(f"false_pulses = {sum(parts.values())}")
+    for name, value in parts.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"hold: {error}")

@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_static.py  tests of the static measurement
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import failed, figures, run_measure, write_table
+
+US = 1e-6
+
+LOADS = [50e-6, 0.1e-3, 0.2e-3, 0.5e-3, 2e-3, 5e-3, 10e-3]
+TAGS  = ["50u", "100u", "200u", "500u", "2m", "5m", "10m"]
+MEANS = [1.201, 1.203, 1.205, 1.207, 1.209, 1.197, 1.199]
+EDGES = [10, 13, 16, 19, 22, 25]
+
+
+def static_waveform(amplitudes, means=MEANS, dip=0.015):
+    """Synthetic staircase with a mean and a ripple of its own at each load."""
+    nanoseconds = np.arange(28001)
+    time = nanoseconds * 1e-9
+
+    knots, levels = [0], [LOADS[0]]
+    for edge, load, previous in zip(EDGES, LOADS[1:], LOADS):
+        knots += [edge * US, (edge + 0.01) * US]
+        levels += [previous, load]
+    knots.append(28 * US)
+    levels.append(LOADS[-1])
+    iload = np.interp(time, knots, levels)
+
+    index = np.searchsorted(np.array(EDGES) * 1000, nanoseconds, side="left")
+    vout = np.array(means)[index] + np.array(amplitudes)[index] * np.sin(2 * np.pi * 10e6 * time)
+    for edge in EDGES:
+        after = nanoseconds > edge * 1000
+        vout[after] -= dip * np.exp(-(nanoseconds[after] - edge * 1000) / 50)
+    startup = time < 2 * US
+    vout[startup] = 1.2 * np.clip((time[startup] - 0.5 * US) / (1.5 * US), 0, 1)
+
+    vg = 1.7 - 0.1 * index
+    return {"time": time, "vout": vout, "vg": vg, "iload": iload}
+
+
+def measure(tmp_path, waveform):
+    return run_measure("static.py", write_table(tmp_path / "static.dat", waveform))
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitudes, worst", [
+    ([5e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 2e-3], 10),
+    ([2e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 5e-3], 10),
+    ([1e-3, 1e-3, 1e-3, 4e-3, 1e-3, 1e-3, 1e-3], 8),
+])
+def test_known_staircase(tmp_path, amplitudes, worst):
+    values = figures(measure(tmp_path, static_waveform(amplitudes)))
+    assert values["vout_min_v"] == pytest.approx(1.197, abs=1e-4)
+    assert values["vout_max_v"] == pytest.approx(1.209, abs=1e-4)
+    assert values["ripple_mv"] == pytest.approx(worst, abs=0.05)
+    for tag, mean, amplitude in zip(TAGS, MEANS, amplitudes):
+        assert values[f"mean_{tag}_v"] == pytest.approx(mean, abs=1e-4)
+        assert values[f"ripple_{tag}_mv"] == pytest.approx(2e3 * amplitude, abs=0.05)
+    assert values["vg_50u_v"] == pytest.approx(1.7, abs=1e-6)
+
+
+def test_extremes_in_both_orders(tmp_path):
+    means = list(reversed(MEANS))
+    values = figures(measure(tmp_path, static_waveform([1e-3] * 7, means=means)))
+    assert values["vout_min_v"] == pytest.approx(1.197, abs=1e-4)
+    assert values["vout_max_v"] == pytest.approx(1.209, abs=1e-4)
+    assert values["mean_50u_v"] == pytest.approx(1.199, abs=1e-4)
+    assert values["mean_10m_v"] == pytest.approx(1.201, abs=1e-4)
+
+
+def test_edge_droop_is_skipped(tmp_path):
+    values = figures(measure(tmp_path, static_waveform([1e-3] * 7, dip=0.06)))
+    assert values["ripple_mv"] == pytest.approx(2, abs=0.05)
+
+
+def test_file_from_signoff_dir(tmp_path):
+    write_table(tmp_path / "static.dat", static_waveform([1e-3] * 7))
+    values = figures(run_measure("static.py", signoff_dir=tmp_path))
+    assert values["ripple_mv"] == pytest.approx(2, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+def test_unsettled_before_window(tmp_path):
+    waveform = static_waveform([1e-3] * 7)
+    time = waveform["time"]
+    waveform["vout"][(time > 19.7 * US) & (time < 19.8 * US)] = 1.15
+    assert failed(measure(tmp_path, waveform))
+
+
+def test_single_level(tmp_path):
+    waveform = static_waveform([1e-3] * 7)
+    waveform["iload"][:] = 1e-3
+    assert failed(measure(tmp_path, waveform))
+
+
+def test_missing_file(tmp_path):
+    assert failed(run_measure("static.py", tmp_path / "static.dat"))
+    assert failed(run_measure("static.py", signoff_dir=tmp_path))
+
+
+def test_missing_column(tmp_path):
+    waveform = static_waveform([1e-3] * 7)
+    del waveform["iload"]
+    assert failed(measure(tmp_path, waveform))
+
+
+def test_garbled_rows(tmp_path):
+    path = write_table(tmp_path / "static.dat", static_waveform([1e-3] * 7))
+    lines = path.read_text().splitlines()
+    lines[2000] = "garbled"
+    path.write_text("\n".join(lines) + "\n")
+    assert failed(run_measure("static.py", path))
+
+
+def test_nan(tmp_path):
+    waveform = static_waveform([1e-3] * 7)
+    waveform["vg"][20000] = np.nan
+    assert failed(measure(tmp_path, waveform))
