@@ -55,18 +55,39 @@ xmpkick    kick pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xmskick    rep start_b kick vin  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Gain of 10 with the 4 uA limit
+* Gain of 10 with a loose ceiling
 * ------------------------------------------------------------------------------
-* The limiter cascodes the x10 mirror, so the branch current is the lesser of
-* 10 Irep and one copy of the reference.
+* The cascode only caps the waste at full load, near 16 uA. It sits well
+* above the pump limits below, so it bends the gain by less than 10%.
 xmn2       lim rep vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
-xmnlim     mid nref lim vss  sky130_fd_pr__nfet_01v8 w=1.15 l=1 ad=0.334 as=0.334 pd=2.88 ps=2.88 m=4
+xmcas      pa nref lim vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xmpa       pa pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa_off   pa en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Down unit, the lesser of the gain branch and 4 uA
+* ------------------------------------------------------------------------------
+* The excess over the limit is split off in one branch and taken from a
+* second copy, which gives a sharp knee where a series limiter is soft.
+xmpxd      xdn pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlimd     xdn nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xmexd      xdn xdn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpyd      ndn pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsubd     ndn xdn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3       ndn ndn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Up unit, the lesser of the gain branch and 3 uA
+* ------------------------------------------------------------------------------
+xmpxu      xup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlimu     xup nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
+xmexu      xup xup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpyu      yup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsubu     yup xup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnup      yup yup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnmid     mid yup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp1       mid mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1_off   mid en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* copy for the down side
-xmp2       ndn mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3       ndn ndn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Down current, 15 copies (60 uA) plus a 1 uA floor
@@ -77,9 +98,9 @@ xsdn       vg dn_on sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xsdn_dump  vin dn_off sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
-* Up current, 12 copies (48 uA) plus a 1 uA floor
+* Up current, 16 copies (48 uA) plus a 1 uA floor
 * ------------------------------------------------------------------------------
-xmup       sup mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+xmup       sup mid vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xmup_fl    sup pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsup       vg up_b sup vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsup_dump  vss up sup vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,6 +129,10 @@ cw_rep_hi   rep_hi   vss 2f
 cw_kick     kick     vss 2f
 cw_lim      lim      vss 2f
 cw_mid      mid      vss 2f
+cw_pa       pa       vss 2f
+cw_xdn      xdn      vss 2f
+cw_xup      xup      vss 2f
+cw_yup      yup      vss 2f
 cw_ndn      ndn      vss 2f
 cw_sdn      sdn      vss 2f
 cw_sup      sup      vss 2f
