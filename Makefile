@@ -7,7 +7,7 @@ COSIM    := build/cosim
 RTL      := rtl/step_ctrl_cosim.sv rtl/step_ctrl.sv
 PYTHON   ?= python3
 
-.PHONY: all build cosim test clean
+.PHONY: all build cosim deps test signoff clean
 
 all: build
 
@@ -30,11 +30,24 @@ $(COSIM)/step_ctrl_cosim.so: $(RTL)
 	mv $(COSIM)/vlnggen/.so $@
 
 # ------------------------------------------------------------------------------
-# Tests
+# Python packages
 # ------------------------------------------------------------------------------
 
-test: cosim
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: deps cosim
 	$(PYTHON) -m pytest -q tests
+
+# The verdict is the last line of each run; only SIGNOFF PASS is signed off.
+signoff: deps cosim
+	cat signoff/pending
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(COSIM)

@@ -1,13 +1,13 @@
-* VASHI enable bench: start-up with en swept across one clock period
+* VASHI enable bench: start-up from one enable phase
 
 * ==============================================================================
-* enable.sp  start-up from eight enable phases
+* enable.sp  start-up with en at a set phase of clk
 * ==============================================================================
 
 .include sources.inc
 .include ../circuits/vashi_ldo.spice
 
-* en rises at ten, stepped by an eighth of the clock period
+* en rises at ten, which the row steps across one clock period
 .param ten = 500n
 ven  ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
 ren  ensrc en 50
@@ -22,18 +22,13 @@ bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
+save vout en xdut.vref_lo xdut.vref_hi
+tran 0.5n 8.5u 0 2n
+let vref_lo = v(xdut.vref_lo)
+let vref_hi = v(xdut.vref_hi)
 set wr_singlescale
 set wr_vecnames
-save vout en xdut.vref_lo xdut.vref_hi
-foreach tenable 500n 512.5n 525n 537.5n 550n 562.5n 575n 587.5n
-  alterparam ten = $tenable
-  reset
-  tran 0.5n 8.5u 0 2n
-  let vref_lo = v(xdut.vref_lo)
-  let vref_hi = v(xdut.vref_hi)
-  wrdata enable_$tenable.dat vout vref_lo vref_hi en
-  destroy
-end
+wrdata enable.dat vout vref_lo vref_hi en
 .endc
 
 .end

@@ -42,7 +42,7 @@ xmnnb_off  nbias en_b vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * ------------------------------------------------------------------------------
 * Replica, 1/1500 of the pass device
 * ------------------------------------------------------------------------------
-xmrep      rep_hi vg vin vin  sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrep      rep_hi vg vin vin  sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * The cascode holds the replica drain near the output level, because the
 * kit pfet has enough DIBL to double the replica current at a 1.6 V drop.
 xmrep_cas  rep nref rep_hi vin  sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

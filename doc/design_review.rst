@@ -79,3 +79,37 @@ The first review found ten faults. Severity is that of the failing case before t
      - moderate
      - The up pump pulls vg to within 50 mV of vin.
      - ``static`` bench: ``vg_50u_v`` at ff_hot.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan and the specification found two more cases. Both held for the plan and are fixed in
+the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The test's own release of the load lifts the output by about dVg/eta, far above VrefH, so ``above`` sets the
+       flag after every test and the tester reads 1 on good parts.
+     - serious
+     - ``step_ctrl`` keeps ``load_on`` asserted for 8 cycles after re-entry, freezes the flag a whole cycle before
+       ``load_on`` falls, and only then releases the load.
+     - ``tests/test_step_ctrl.py`` (both flag values, flag not armed on the releasing edge) and the co-simulation
+       smoke test in ``tests/test_cosim.py``.
+   * - 12
+     - An enable 12 ns before the end of phi1 lets comparator B raise ``below`` while comparator A is still
+       auto-zeroing. The brief fall of ``below`` that follows clears the start-up latch while the pass device is
+       off, and start-up on the 1 uA pump floor takes about 80 us.
+     - serious
+     - ``phase_gen`` synchronises ``en`` so that the phases start a whole clock period after it. Each comparator's
+       outputs stay inactive until it has auto-zeroed and passed its first masked phase. The latch clears on the
+       first fall of ``dn`` or the first rise of ``up``.
+     - ``enable`` bench at eight phases of ``en`` across one clock period, at every corner (project row
+       ``enable_phase``).

@@ -8,7 +8,6 @@ import pytest
 from conftest import failed, figures, run_measure, write_table
 
 US = 1e-6
-RUNS = 8
 
 
 def enable_waveform(enable_us, settle_us, overshoot=True):
@@ -29,64 +28,56 @@ def enable_waveform(enable_us, settle_us, overshoot=True):
             "vref_hi": np.full_like(time, 1.21), "en": en}
 
 
-def write_runs(folder, settles):
-    paths = []
-    for index, settle in enumerate(settles):
-        enable = 0.5 + 0.0125 * index
-        paths.append(write_table(folder / f"enable_{enable * 1e3:.1f}n.dat",
-                                 enable_waveform(enable, settle)))
-    return paths
+def measure(tmp_path, waveform):
+    return run_measure("enable.py", write_table(tmp_path / "enable.dat", waveform))
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_known_startup(tmp_path):
-    settles = [4.0, 4.2, 4.4, 4.6, 4.8, 5.0, 5.2, 5.4]
-    write_runs(tmp_path, settles)
+@pytest.mark.parametrize("settle", [2.5, 5.0])
+def test_known_startup(tmp_path, settle):
+    values = figures(measure(tmp_path, enable_waveform(0.5125, settle)))
+    assert values["startup_us"] == pytest.approx(settle, abs=2e-3)
+
+
+def test_late_enable(tmp_path):
+    values = figures(measure(tmp_path, enable_waveform(0.5875, 4.0, overshoot=False)))
+    assert values["startup_us"] == pytest.approx(4.0, abs=2e-3)
+
+
+def test_run_folder(tmp_path):
+    write_table(tmp_path / "enable.dat", enable_waveform(0.5, 3.0))
     values = figures(run_measure("enable.py", signoff_dir=tmp_path))
-    assert values["startup_worst_us"] == pytest.approx(5.4, abs=2e-3)
-    for index, settle in enumerate(settles):
-        assert values[f"startup_{index}_us"] == pytest.approx(settle, abs=2e-3)
-
-
-@pytest.mark.parametrize("settles", [[6.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 3.0],
-                                     [3.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 6.0]])
-def test_worst_in_either_order(tmp_path, settles):
-    write_runs(tmp_path, settles)
-    values = figures(run_measure("enable.py", signoff_dir=tmp_path))
-    assert values["startup_worst_us"] == pytest.approx(6.0, abs=2e-3)
-
-
-def test_files_as_arguments(tmp_path):
-    paths = write_runs(tmp_path, [3.0, 2.5])
-    values = figures(run_measure("enable.py", *paths))
-    assert values["startup_worst_us"] == pytest.approx(3.0, abs=2e-3)
+    assert values["startup_us"] == pytest.approx(3.0, abs=2e-3)
 
 
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
-def test_missing_run_fails(tmp_path):
-    write_runs(tmp_path, [3.0] * (RUNS - 1))
+def test_no_file_fails(tmp_path):
     assert failed(run_measure("enable.py", signoff_dir=tmp_path))
 
 
-def test_no_folder_fails(tmp_path):
+def test_no_folder_fails():
     assert failed(run_measure("enable.py"))
 
 
 def test_never_settles_fails(tmp_path):
-    paths = write_runs(tmp_path, [3.0] * RUNS)
     waveform = enable_waveform(0.5, 3.0)
     waveform["vout"] = np.minimum(waveform["vout"], 1.1)
-    write_table(paths[0], waveform)
-    assert failed(run_measure("enable.py", signoff_dir=tmp_path))
+    assert failed(measure(tmp_path, waveform))
+
+
+def test_missing_column_fails(tmp_path):
+    waveform = enable_waveform(0.5, 3.0)
+    del waveform["en"]
+    assert failed(measure(tmp_path, waveform))
 
 
 def test_garbled_file_fails(tmp_path):
-    paths = write_runs(tmp_path, [3.0] * RUNS)
-    paths[3].write_text(" time vout vref_lo vref_hi en\n 0 1.2 x 1.21 0\n")
-    assert failed(run_measure("enable.py", signoff_dir=tmp_path))
+    path = tmp_path / "enable.dat"
+    path.write_text(" time vout vref_lo vref_hi en\n 0 1.2 x 1.21 0\n")
+    assert failed(run_measure("enable.py", path))
