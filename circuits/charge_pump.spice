@@ -97,6 +97,11 @@ xmdn_fl    sdn nbias vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 xsdn       vg dn_on sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdn_dump  vin dn_off sdn vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* start-up boost, 40 uA more while the latch is set, because at ss_cold the
+* 60 uA limit alone takes about 8 us to lift 151 pF of Cc by 1.5 V
+xmdn_st    sdn nref st_src vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xsdn_st    st_src start vss vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ------------------------------------------------------------------------------
 * Up current, 16 copies (48 uA) plus a 1 uA floor
 * ------------------------------------------------------------------------------
@@ -135,6 +140,7 @@ cw_xup      xup      vss 2f
 cw_yup      yup      vss 2f
 cw_ndn      ndn      vss 2f
 cw_sdn      sdn      vss 2f
+cw_st_src   st_src   vss 2f
 cw_sup      sup      vss 2f
 
 .ends charge_pump

@@ -7,6 +7,11 @@
 
 xenb       en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
 
+* pbias decoupling to vin
+* Every current source here turns pbias into a second input with unit gain,
+* so the kicks of the other pair must be filtered before they reach it.
+xcpb       pbias vin vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * ------------------------------------------------------------------------------
 * Comparator A
 * ------------------------------------------------------------------------------
@@ -26,27 +31,33 @@ xdlyi_a   azd_a vss vss vin vin azd_a_b sky130_fd_sc_hd__inv_1
 xrn_a     out1_a   az1      gate_a   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp_a     out1_a   az1_b    gate_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* first stage, pull-up starved at 2x pbias, pull-down sets the trip point
+* first stage, 3 uA current-source load on a common-source nfet
+* The load has no input pfet in its stack, because the kit pfet needs
+* about 1.2 V at ss_cold and left the current source without headroom.
 xe1_a     top1_a   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs1_a     src1_a   pbias    top1_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_a     out1_a   gate_a   src1_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1_a     out1_a   gate_a   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1_a     out1_a   pbias    top1_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1_a     out1_a   gate_a   vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* second stage, half the current and half the nfet width, so its trip point
+* second stage at the first stage's current density, so its trip point
 * sits on the first stage's auto-zero level
+* No supply cut during auto-zero: its source jump coupled into pbias and
+* flipped the other comparators. The hold nfet sinks the 2 uA instead.
 xe2_a     top2_a   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xz2_a     mid2_a   az1      top2_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2_a     src2_a   pbias    mid2_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_a     outa     out1_a   src2_a   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2_a     outa     out1_a   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_a     outa     pbias    top2_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_a     outa     out1_a   vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold low during auto-zero and while disabled
 xh_a      outa     az1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhe_a     outa     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_a    outa vss vss vin vin outa_n sky130_fd_sc_hd__inv_1
 
-* valid after the first whole masked phase, live while its phase is low
-xvalid_a  phi1_b vin en vss vss vin vin valid_a sky130_fd_sc_hd__dfrtp_1
+* valid after the third whole masked phase, live while its phase is low
+* The first auto-zeroes after enable start with the gate far from its level
+* and with pbias still recovering from the enable kick, so their decisions
+* are never used.
+xfirst_a  phi1_b vin en vss vss vin vin first_a sky130_fd_sc_hd__dfrtp_1
+xsecond_a phi1_b first_a en vss vss vin vin second_a sky130_fd_sc_hd__dfrtp_1
+xvalid_a  phi1_b second_a en vss vss vin vin valid_a sky130_fd_sc_hd__dfrtp_1
 xlive_a   valid_a phi1_b vss vss vin vin live_a sky130_fd_sc_hd__and2_1
 * ------------------------------------------------------------------------------
 * Comparator B
@@ -67,27 +78,33 @@ xdlyi_b   azd_b vss vss vin vin azd_b_b sky130_fd_sc_hd__inv_1
 xrn_b     out1_b   az2      gate_b   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp_b     out1_b   az2_b    gate_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* first stage, pull-up starved at 2x pbias, pull-down sets the trip point
+* first stage, 3 uA current-source load on a common-source nfet
+* The load has no input pfet in its stack, because the kit pfet needs
+* about 1.2 V at ss_cold and left the current source without headroom.
 xe1_b     top1_b   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs1_b     src1_b   pbias    top1_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp1_b     out1_b   gate_b   src1_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1_b     out1_b   gate_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1_b     out1_b   pbias    top1_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1_b     out1_b   gate_b   vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* second stage, half the current and half the nfet width, so its trip point
+* second stage at the first stage's current density, so its trip point
 * sits on the first stage's auto-zero level
+* No supply cut during auto-zero: its source jump coupled into pbias and
+* flipped the other comparators. The hold nfet sinks the 2 uA instead.
 xe2_b     top2_b   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xz2_b     mid2_b   az2      top2_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2_b     src2_b   pbias    mid2_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2_b     outb     out1_b   src2_b   vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2_b     outb     out1_b   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_b     outb     pbias    top2_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2_b     outb     out1_b   vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold low during auto-zero and while disabled
 xh_b      outb     az2      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhe_b     outb     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_b    outb vss vss vin vin outb_n sky130_fd_sc_hd__inv_1
 
-* valid after the first whole masked phase, live while its phase is low
-xvalid_b  phi2_b vin en vss vss vin vin valid_b sky130_fd_sc_hd__dfrtp_1
+* valid after the third whole masked phase, live while its phase is low
+* The first auto-zeroes after enable start with the gate far from its level
+* and with pbias still recovering from the enable kick, so their decisions
+* are never used.
+xfirst_b  phi2_b vin en vss vss vin vin first_b sky130_fd_sc_hd__dfrtp_1
+xsecond_b phi2_b first_b en vss vss vin vin second_b sky130_fd_sc_hd__dfrtp_1
+xvalid_b  phi2_b second_b en vss vss vin vin valid_b sky130_fd_sc_hd__dfrtp_1
 xlive_b   valid_b phi2_b vss vss vin vin live_b sky130_fd_sc_hd__and2_1
 * ------------------------------------------------------------------------------
 * Outputs
@@ -106,12 +123,11 @@ cw_azd_a     azd_a     vss 2f
 cw_azd_a_b   azd_a_b   vss 2f
 cw_out1_a    out1_a    vss 2f
 cw_top1_a    top1_a    vss 2f
-cw_src1_a    src1_a    vss 2f
 cw_top2_a    top2_a    vss 2f
-cw_mid2_a    mid2_a    vss 2f
-cw_src2_a    src2_a    vss 2f
 cw_outa      outa      vss 2f
 cw_outa_n    outa_n    vss 2f
+cw_first_a   first_a   vss 2f
+cw_second_a  second_a  vss 2f
 cw_valid_a   valid_a   vss 2f
 cw_live_a    live_a    vss 2f
 cw_plate_b   plate_b   vss 2f
@@ -120,12 +136,11 @@ cw_azd_b     azd_b     vss 2f
 cw_azd_b_b   azd_b_b   vss 2f
 cw_out1_b    out1_b    vss 2f
 cw_top1_b    top1_b    vss 2f
-cw_src1_b    src1_b    vss 2f
 cw_top2_b    top2_b    vss 2f
-cw_mid2_b    mid2_b    vss 2f
-cw_src2_b    src2_b    vss 2f
 cw_outb      outb      vss 2f
 cw_outb_n    outb_n    vss 2f
+cw_first_b   first_b   vss 2f
+cw_second_b  second_b  vss 2f
 cw_valid_b   valid_b   vss 2f
 cw_live_b    live_b    vss 2f
 cw_en_b      en_b      vss 2f

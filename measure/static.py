@@ -8,8 +8,10 @@ from common import (MeasureError, data_file, emit, level_runs, peak_to_peak,
 
 COLUMNS = ["time", "vout", "vg", "iload"]
 
-SKIP    = 1e-6
-MEASURE = 2e-6
+# A light-load step (50 to 100 uA) recovers on a pump of about 10 uA and takes
+# most of a microsecond, so each window opens 1.5 us after its edge.
+SKIP    = 1.5e-6
+MEASURE = 1.5e-6
 SETTLED = 0.5e-6
 
 
@@ -47,8 +49,8 @@ def main(arguments):
     if len(set(tags)) != len(tags):
         raise MeasureError(f"repeated load levels {tags}")
 
-    # Only the last half of the skipped microsecond is checked, because the
-    # droop at a larger load step leaves the band for a few ns by design.
+    # Only the last 0.5 us of the skip is checked, because the droop at a
+    # load step leaves the band by design.
     for tag, (_, start, _) in zip(tags, windows):
         require_band(time, vout, start - SETTLED, start, f"before the {tag}A window")
 

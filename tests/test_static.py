@@ -91,7 +91,7 @@ def test_file_from_signoff_dir(tmp_path):
 def test_unsettled_before_window(tmp_path):
     waveform = static_waveform([1e-3] * 7)
     time = waveform["time"]
-    waveform["vout"][(time > 19.7 * US) & (time < 19.8 * US)] = 1.15
+    waveform["vout"][(time > 20.2 * US) & (time < 20.3 * US)] = 1.15
     assert failed(measure(tmp_path, waveform))
 
 
