@@ -23,7 +23,7 @@ bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 .control
 set num_threads=1
 save vout en xdut.vref_lo xdut.vref_hi
-tran 0.5n 8.5u 0 2n
+tran 0.5n 6.5u 0 2n
 let vref_lo = v(xdut.vref_lo)
 let vref_hi = v(xdut.vref_hi)
 set wr_singlescale

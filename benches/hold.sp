@@ -14,13 +14,13 @@
 ven    ensrc 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren    ensrc en 50
 
-* ladder taps
+* ladder taps: Thevenin of ref_ladder, about 17 kohm, with its 3.3 pF tap capacitors
 vtaphi taphisrc 0 1.21
-rtaphi taphisrc ref_hi 100k
-ctaphi ref_hi 0 2p
+rtaphi taphisrc ref_hi 17k
+ctaphi ref_hi 0 3.3p
 vtaplo taplosrc 0 1.19
-rtaplo taplosrc ref_lo 100k
-ctaplo ref_lo 0 2p
+rtaplo taplosrc ref_lo 17k
+ctaplo ref_lo 0 3.3p
 
 * 10 mV inside both thresholds, then 10 mV above the upper and below the lower
 vhold  holdsrc 0 pwl(0 1.200 2.2u 1.200 2.25u 1.220 4.25u 1.220 4.3u 1.180 6.3u 1.180)
@@ -40,20 +40,18 @@ xdp    pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * Blocks
 * ------------------------------------------------------------------------------
 
-xphase clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b vin 0 phase_gen
-xhi    in ref_hi phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+xphase clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin 0 phase_gen
+xhi    in ref_hi live1 live2 az1 az1_b az2 az2_b nbias pbias en
 +      above hi_below vin 0 cmp_pair
-xlo    in ref_lo phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+xlo    in ref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en
 +      lo_above below vin 0 cmp_pair
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
-cw_phi1    phi1    0 20f
-cw_phi1_b  phi1_b  0 20f
-cw_phi2    phi2    0 20f
-cw_phi2_b  phi2_b  0 20f
+cw_live1   live1   0 20f
+cw_live2   live2   0 20f
 cw_az1     az1     0 20f
 cw_az1_b   az1_b   0 20f
 cw_az2     az2     0 20f

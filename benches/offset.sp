@@ -14,10 +14,11 @@
 ven    ensrc 0 pwl(0 0 0.2u 0 0.201u {vdd})
 ren    ensrc en 50
 
-* upper ladder tap
+* upper ladder tap: Thevenin of ref_ladder's vref_hi, 4.4 kohm units
+* (4 above, 121 below, about 17 kohm) and its 3.3 pF tap capacitor
 vtap   tapsrc 0 1.21
-rtap   tapsrc ref 100k
-ctap   ref 0 2p
+rtap   tapsrc ref 17k
+ctap   ref 0 3.3p
 
 * 0.5 mV per clock period through the threshold, LDO output impedance
 vramp  rampsrc 0 pwl(0 1.202 0.5u 1.202 3.7u 1.218)
@@ -41,8 +42,8 @@ xdp    pbias pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 vipg   vin vin_pg 0
 vicmp  vin vin_cmp 0
 
-xphase clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b vin_pg 0 phase_gen
-xdut   in ref phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+xphase clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin_pg 0 phase_gen
+xdut   in ref live1 live2 az1 az1_b az2 az2_b nbias pbias en
 +      above below vin_cmp 0 cmp_pair
 
 * ------------------------------------------------------------------------------
@@ -50,10 +51,8 @@ xdut   in ref phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
 * ------------------------------------------------------------------------------
 
 * wire load of each port net plus the gates of the other pair
-cw_phi1    phi1    0 20f
-cw_phi1_b  phi1_b  0 25f
-cw_phi2    phi2    0 20f
-cw_phi2_b  phi2_b  0 25f
+cw_live1   live1   0 20f
+cw_live2   live2   0 20f
 cw_az1     az1     0 25f
 cw_az1_b   az1_b   0 22f
 cw_az2     az2     0 25f

@@ -13,11 +13,23 @@ xor_dn     dn start  vss vss vin vin dn_on     sky130_fd_sc_hd__or2_1
 xinv_dn    dn_on     vss vss vin vin dn_off    sky130_fd_sc_hd__inv_1
 
 * start-up latch, cleared by the first fall of dn or the first rise of up
-xinv_clk   dn        vss vss vin vin dn_fall   sky130_fd_sc_hd__inv_1
-xff_dn     dn_fall vin en vss vss vin vin seen_dn  sky130_fd_sc_hd__dfrtp_1
-xff_up     up      vin en vss vss vin vin seen_up  sky130_fd_sc_hd__dfrtp_1
-xnor_st    seen_dn seen_up vss vss vin vin start   sky130_fd_sc_hd__nor2_1
+* Set-reset latches of nor gates, because the kit flip-flops that held this
+* state lost it at falling clock edges in full-circuit runs.
+xinv_dnl   dn        vss vss vin vin dn_low    sky130_fd_sc_hd__inv_1
+xarm_q     en_b armed_b vss vss vin vin armed  sky130_fd_sc_hd__nor2_1
+xarm_qb    dn armed     vss vss vin vin armed_b sky130_fd_sc_hd__nor2_1
+* the delay keeps the rise of armed behind the fall of dn_low
+xarm_dly   armed     vss vss vin vin armed_d   sky130_fd_sc_hd__dlygate4sd3_1
+xclr_set   armed_d dn_low up vss vss vin vin clear_set sky130_fd_sc_hd__a21o_1
+xclr_q     en_b start    vss vss vin vin seen  sky130_fd_sc_hd__nor2_1
+xclr_qb    clear_set seen vss vss vin vin start sky130_fd_sc_hd__nor2_1
 xinv_st    start     vss vss vin vin start_b   sky130_fd_sc_hd__inv_1
+* 32 fF on each latch node: with the bare cell loads, full-circuit runs at the
+* default tolerances flipped the latch in one time step with no input moving
+xch_armed   armed   vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_armed_b armed_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_seen    seen    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_start   start   vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ------------------------------------------------------------------------------
 * Reference, 4 uA from vref
@@ -122,9 +134,12 @@ cw_en_b     en_b     vss 2f
 cw_up_b     up_b     vss 2f
 cw_dn_on    dn_on    vss 2f
 cw_dn_off   dn_off   vss 2f
-cw_dn_fall  dn_fall  vss 2f
-cw_seen_dn  seen_dn  vss 2f
-cw_seen_up  seen_up  vss 2f
+cw_dn_low   dn_low   vss 2f
+cw_armed    armed    vss 2f
+cw_armed_b  armed_b  vss 2f
+cw_armed_d  armed_d  vss 2f
+cw_clear_set clear_set vss 2f
+cw_seen     seen     vss 2f
 cw_start    start    vss 2f
 cw_start_b  start_b  vss 2f
 cw_rref_p   rref_p   vss 2f

@@ -2,7 +2,7 @@
 * cmp_pair.spice  interleaved auto-zeroed inverter comparators
 * ==============================================================================
 
-.subckt cmp_pair in ref phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+.subckt cmp_pair in ref live1 live2 az1 az1_b az2 az2_b nbias pbias en
 + above below vin vss
 
 xenb       en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
@@ -11,6 +11,18 @@ xenb       en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
 * Every current source here turns pbias into a second input with unit gain,
 * so the kicks of the other pair must be filtered before they reach it.
 xcpb       pbias vin vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* second-stage bias pcas, a local copy of pbias
+* A second-stage load goes into triode each time its output reaches vin, and
+* its gate charge (about 6 fC an edge) kicked pbias by up to 12 mV, which the
+* first stages read as an input of several millivolts at ff_hot. The second
+* stages now hang on pcas, which feeds nothing else; an error there is divided
+* by the first stage's gain. 1 uA from the nbias mirror, into the same diode as
+* pbias, so both stages keep the same current density.
+xpcas      pcas     pcas     vin      vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xncas      pcas     nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.3 pF keeps a kick near 20 mV and recovers in about 12 ns
+xcpc       pcas vin vin vin sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * Comparator A
@@ -43,7 +55,7 @@ xn1_a     out1_a   gate_a   vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0
 * No supply cut during auto-zero: its source jump coupled into pbias and
 * flipped the other comparators. The hold nfet sinks the 2 uA instead.
 xe2_a     top2_a   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2_a     outa     pbias    top2_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2_a     outa     pcas     top2_a   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2_a     outa     out1_a   vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold low during auto-zero and while disabled
@@ -51,14 +63,6 @@ xh_a      outa     az1      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xhe_a     outa     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_a    outa vss vss vin vin outa_n sky130_fd_sc_hd__inv_1
 
-* valid after the third whole masked phase, live while its phase is low
-* The first auto-zeroes after enable start with the gate far from its level
-* and with pbias still recovering from the enable kick, so their decisions
-* are never used.
-xfirst_a  phi1_b vin en vss vss vin vin first_a sky130_fd_sc_hd__dfrtp_1
-xsecond_a phi1_b first_a en vss vss vin vin second_a sky130_fd_sc_hd__dfrtp_1
-xvalid_a  phi1_b second_a en vss vss vin vin valid_a sky130_fd_sc_hd__dfrtp_1
-xlive_a   valid_a phi1_b vss vss vin vin live_a sky130_fd_sc_hd__and2_1
 * ------------------------------------------------------------------------------
 * Comparator B
 * ------------------------------------------------------------------------------
@@ -90,7 +94,7 @@ xn1_b     out1_b   gate_b   vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0
 * No supply cut during auto-zero: its source jump coupled into pbias and
 * flipped the other comparators. The hold nfet sinks the 2 uA instead.
 xe2_b     top2_b   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2_b     outb     pbias    top2_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2_b     outb     pcas     top2_b   vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2_b     outb     out1_b   vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold low during auto-zero and while disabled
@@ -98,20 +102,12 @@ xh_b      outb     az2      vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xhe_b     outb     en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_b    outb vss vss vin vin outb_n sky130_fd_sc_hd__inv_1
 
-* valid after the third whole masked phase, live while its phase is low
-* The first auto-zeroes after enable start with the gate far from its level
-* and with pbias still recovering from the enable kick, so their decisions
-* are never used.
-xfirst_b  phi2_b vin en vss vss vin vin first_b sky130_fd_sc_hd__dfrtp_1
-xsecond_b phi2_b first_b en vss vss vin vin second_b sky130_fd_sc_hd__dfrtp_1
-xvalid_b  phi2_b second_b en vss vss vin vin valid_b sky130_fd_sc_hd__dfrtp_1
-xlive_b   valid_b phi2_b vss vss vin vin live_b sky130_fd_sc_hd__and2_1
 * ------------------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------------------
 
-xabove     live_a outa live_b outb vss vss vin vin above sky130_fd_sc_hd__a22o_1
-xbelow     live_a outa_n live_b outb_n vss vss vin vin below sky130_fd_sc_hd__a22o_1
+xabove     live1 outa live2 outb vss vss vin vin above sky130_fd_sc_hd__a22o_1
+xbelow     live1 outa_n live2 outb_n vss vss vin vin below sky130_fd_sc_hd__a22o_1
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -126,10 +122,6 @@ cw_top1_a    top1_a    vss 2f
 cw_top2_a    top2_a    vss 2f
 cw_outa      outa      vss 2f
 cw_outa_n    outa_n    vss 2f
-cw_first_a   first_a   vss 2f
-cw_second_a  second_a  vss 2f
-cw_valid_a   valid_a   vss 2f
-cw_live_a    live_a    vss 2f
 cw_plate_b   plate_b   vss 2f
 cw_gate_b    gate_b    vss 2f
 cw_azd_b     azd_b     vss 2f
@@ -139,10 +131,7 @@ cw_top1_b    top1_b    vss 2f
 cw_top2_b    top2_b    vss 2f
 cw_outb      outb      vss 2f
 cw_outb_n    outb_n    vss 2f
-cw_first_b   first_b   vss 2f
-cw_second_b  second_b  vss 2f
-cw_valid_b   valid_b   vss 2f
-cw_live_b    live_b    vss 2f
 cw_en_b      en_b      vss 2f
+cw_pcas      pcas      vss 2f
 
 .ends cmp_pair

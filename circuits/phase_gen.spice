@@ -2,7 +2,7 @@
 * phase_gen.spice  non-overlapping phases and auto-zero pulses
 * ==============================================================================
 
-.subckt phase_gen clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b vin vss
+.subckt phase_gen clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin vss
 
 * ------------------------------------------------------------------------------
 * Enable synchroniser
@@ -76,6 +76,60 @@ xaz2_b    phi2 clk_a vss vss vin vin az2_b sky130_fd_sc_hd__nand2_1
 xaz2      az2_b vss vss vin vin az2 sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
+* Comparator windows
+* ------------------------------------------------------------------------------
+
+* Comparator A goes live after its third whole masked phase and B one phase
+* later, and from then on their windows overlap. The first auto-zeroes after
+* enable start with the gate far from its level and with pbias still
+* recovering from the enable kick, so their decisions are never used.
+* The count is a two-phase chain of nor set-reset latches: each sets while its
+* phase is high and the latch before it is already set. Kit flip-flops counted
+* here first, and lost their state at falling clock edges in full-circuit runs.
+xen_b     en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
+
+xcnt1_q   en_b cnt1_b vss vss vin vin cnt1 sky130_fd_sc_hd__nor2_1
+xcnt1_qb  phi1 cnt1 vss vss vin vin cnt1_b sky130_fd_sc_hd__nor2_1
+
+xcnt2_s   cnt1 phi2 vss vss vin vin cnt2_s sky130_fd_sc_hd__and2_1
+xcnt2_q   en_b cnt2_b vss vss vin vin cnt2 sky130_fd_sc_hd__nor2_1
+xcnt2_qb  cnt2_s cnt2 vss vss vin vin cnt2_b sky130_fd_sc_hd__nor2_1
+
+xcnt3_s   cnt2 phi1 vss vss vin vin cnt3_s sky130_fd_sc_hd__and2_1
+xcnt3_q   en_b cnt3_b vss vss vin vin cnt3 sky130_fd_sc_hd__nor2_1
+xcnt3_qb  cnt3_s cnt3 vss vss vin vin cnt3_b sky130_fd_sc_hd__nor2_1
+
+xcnt4_s   cnt3 phi2 vss vss vin vin cnt4_s sky130_fd_sc_hd__and2_1
+xcnt4_q   en_b cnt4_b vss vss vin vin cnt4 sky130_fd_sc_hd__nor2_1
+xcnt4_qb  cnt4_s cnt4 vss vss vin vin cnt4_b sky130_fd_sc_hd__nor2_1
+
+xcnt5_s   cnt4 phi1 vss vss vin vin cnt5_s sky130_fd_sc_hd__and2_1
+xcnt5_q   en_b cnt5_b vss vss vin vin cnt5 sky130_fd_sc_hd__nor2_1
+xcnt5_qb  cnt5_s cnt5 vss vss vin vin cnt5_b sky130_fd_sc_hd__nor2_1
+
+* set at the start of the third phi2, after A's third auto-zero
+xcnt6_s   cnt5 phi2 vss vss vin vin cnt6_s sky130_fd_sc_hd__and2_1
+xcnt6_q   en_b cnt6_b vss vss vin vin both sky130_fd_sc_hd__nor2_1
+xcnt6_qb  cnt6_s both vss vss vin vin cnt6_b sky130_fd_sc_hd__nor2_1
+
+* 32 fF on each latch node, for the same reason as in the pump's start-up latch
+xch_cnt1    cnt1    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt2    cnt2    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt3    cnt3    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt4    cnt4    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt5    cnt5    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt1_b  cnt1_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt2_b  cnt2_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt3_b  cnt3_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt4_b  cnt4_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt5_b  cnt5_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_cnt6_b  cnt6_b  vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xch_both    both    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+xlive1    both phi1_b vss vss vin vin live1 sky130_fd_sc_hd__and2_1
+xlive2    both phi2_b vss vss vin vin live2 sky130_fd_sc_hd__and2_1
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
@@ -99,5 +153,23 @@ cw_az2_rc   az2_rc   vss 2f
 cw_az2_sn   az2_sn   vss 2f
 cw_clk_a    clk_a    vss 2f
 cw_clk_a_b  clk_a_b  vss 2f
+cw_both     both     vss 2f
+cw_cnt1    cnt1    vss 2f
+cw_cnt1_b  cnt1_b  vss 2f
+cw_cnt2    cnt2    vss 2f
+cw_cnt2_b  cnt2_b  vss 2f
+cw_cnt3    cnt3    vss 2f
+cw_cnt3_b  cnt3_b  vss 2f
+cw_cnt4    cnt4    vss 2f
+cw_cnt4_b  cnt4_b  vss 2f
+cw_cnt5    cnt5    vss 2f
+cw_cnt5_b  cnt5_b  vss 2f
+cw_cnt6_b  cnt6_b  vss 2f
+cw_cnt2_s  cnt2_s  vss 2f
+cw_cnt3_s  cnt3_s  vss 2f
+cw_cnt4_s  cnt4_s  vss 2f
+cw_cnt5_s  cnt5_s  vss 2f
+cw_cnt6_s  cnt6_s  vss 2f
+cw_en_b     en_b     vss 2f
 
 .ends phase_gen

@@ -9,16 +9,16 @@
 * ------------------------------------------------------------------------------
 
 xladder vref vref_hi vref_lo vss ref_ladder
-xphase  clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b vin vss phase_gen
+xphase  clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin vss phase_gen
 
 * ------------------------------------------------------------------------------
 * Dead-zone comparators
 * ------------------------------------------------------------------------------
 
 * upper pair drives up, lower pair drives dn; the other output of each is unused
-xcmp_hi vout vref_hi phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+xcmp_hi vout vref_hi live1 live2 az1 az1_b az2 az2_b nbias pbias en
 +       above hi_below vin vss cmp_pair
-xcmp_lo vout vref_lo phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b nbias pbias en
+xcmp_lo vout vref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en
 +       lo_above below vin vss cmp_pair
 
 * ------------------------------------------------------------------------------
@@ -35,10 +35,8 @@ xload load_on vout vin vss test_load
 
 cw_vref_hi vref_hi vss 20f
 cw_vref_lo vref_lo vss 20f
-cw_phi1    phi1    vss 20f
-cw_phi1_b  phi1_b  vss 20f
-cw_phi2    phi2    vss 20f
-cw_phi2_b  phi2_b  vss 20f
+cw_live1   live1   vss 20f
+cw_live2   live2   vss 20f
 cw_az1     az1     vss 20f
 cw_az1_b   az1_b   vss 20f
 cw_az2     az2     vss 20f

@@ -108,8 +108,8 @@ the first circuit.
        auto-zeroing. The brief fall of ``below`` that follows clears the start-up latch while the pass device is
        off, and start-up on the 1 uA pump floor takes about 80 us.
      - serious
-     - ``phase_gen`` synchronises ``en`` so that the phases start a whole clock period after it. Each comparator's
-       outputs stay inactive until it has auto-zeroed and passed its first masked phase. The latch clears on the
-       first fall of ``dn`` or the first rise of ``up``.
+     - ``phase_gen`` synchronises ``en`` so that the phases start a whole clock period after it. The comparator
+       outputs stay inactive until both comparators have passed three whole masked phases, and then open together.
+       The latch clears on the first fall of ``dn`` or the first rise of ``up``.
      - ``enable`` bench at eight phases of ``en`` across one clock period, at every corner (project row
        ``enable_phase``).

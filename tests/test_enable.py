@@ -68,7 +68,17 @@ def test_no_folder_fails():
 def test_never_settles_fails(tmp_path):
     waveform = enable_waveform(0.5, 3.0)
     waveform["vout"] = np.minimum(waveform["vout"], 1.1)
-    assert failed(measure(tmp_path, waveform))
+    result = measure(tmp_path, waveform)
+    assert failed(result)
+    assert "outside the static band" in result.stderr
+
+
+def test_stuck_near_ground_fails(tmp_path):
+    waveform = enable_waveform(0.5, 3.0)
+    waveform["vout"] = np.full_like(waveform["time"], 0.003)
+    result = measure(tmp_path, waveform)
+    assert failed(result)
+    assert "Traceback" not in result.stderr
 
 
 def test_missing_column_fails(tmp_path):

@@ -10,7 +10,7 @@ within the load edge. This AC-coupled high-impedance (ACHZ) gate loop is bang-ba
 time-interleaved, auto-zeroed inverter comparators watch each threshold of a 20 mV dead zone around 1.2 V, and a
 current-steering charge pump moves the gate between events. The pump current follows the pass current through a
 replica of the pass device (about Ipass/10, limited to 60 uA down and 48 uA up), and a start-up latch gives the
-full down current from enable until the output first reaches the dead zone.
+full down current and a boost of about 40 uA from enable until the output first reaches the dead zone.
 
 ## 1. Block diagram
 
@@ -23,7 +23,7 @@ together.
  vref ─► ref_ladder ─► vref_hi ─► cmp_pair (hi) ─► above ──┐                       │
   1.25 V (res_high_po) vref_lo ─► cmp_pair (lo) ─► below ──┤                       │
                           ▲                                ▼                       ▼
- clk ──► phase_gen ─► phi1 phi2 az1 az2             charge_pump ──► vg ──► pass_stage ──► vout ─┬─ 200 pF, load
+ clk ──► phase_gen ─► az1 az2 live1 live2           charge_pump ──► vg ──► pass_stage ──► vout ─┬─ 200 pF, load
  en  ──► phase_gen, cmp_pair, charge_pump           (mirror bias,          (pfet + Cc)          │
                                                      replica, latch)                            │
  step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
