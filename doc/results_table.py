@@ -34,6 +34,13 @@ def values(folders):
     return table
 
 
+def pending():
+    """Rows of this configuration listed in signoff/pending."""
+    with open("signoff/pending") as handle:
+        keys = [line.split()[0] for line in handle if line.strip() and not line.lstrip().startswith("#")]
+    return {key.split(":")[2] for key in keys if key.startswith("vashi:spec:")}
+
+
 def limit(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -51,6 +58,12 @@ def worst(row, numbers):
     return max(numbers, key=abs)
 
 
+def three_sigma(numbers):
+    mean = sum(numbers) / len(numbers)
+    sigma = (sum((number - mean) ** 2 for number in numbers) / len(numbers)) ** 0.5
+    return mean + 3 * sigma if mean >= 0 else mean - 3 * sigma
+
+
 def within(row, number):
     return ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
 
@@ -58,31 +71,32 @@ def within(row, number):
 def main(folders):
     measured = values(folders)
     specs, benches = load()
+    open_rows = pending()
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Status |", "|---|---|---|---|---|---|"]
     for row in specs:
         corners = row.get("corners", CORNERS)
         if row["figure"].split(".")[0] not in benches:
             cells = ["no bench yet" if corner in corners else "not specified" for corner in CORNERS]
-            lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " | not built |")
+            lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " | not built, pending |")
             continue
         cells, missed, seen = [], False, False
         for corner in CORNERS:
             numbers = measured.get(row["name"], {}).get(corner)
             if corner not in corners:
                 cells.append("not specified")
-            elif not numbers or row.get("samples"):
-                cells.append("not run")
+            elif not numbers:
+                cells.append("no figure")
             else:
-                figure = worst(row, numbers)
+                figure = worst(row, numbers) if not row.get("samples") else three_sigma(numbers)
                 seen = True
                 missed |= not within(row, figure)
                 cells.append(f"{figure:.4g}" + ("" if within(row, figure) else " (missed)"))
-        if not seen:
-            status = "not run"
-        elif "not run" in cells:
-            status = "partly run"
+        if not seen or "no figure" in cells:
+            status = "no figure"
         else:
             status = "missed" if missed else "met"
+        if row["name"] in open_rows:
+            status += ", pending"
         if row.get("stretch"):
             status += ", stretch"
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")

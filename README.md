@@ -47,7 +47,57 @@ The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin
 
 ## 3. Results
 
-RESULTS_TABLE
+All figures below come from the schematic: no block is drawn or extracted yet, and every block carries the
+estimated wire loads of `doc/conventions.rst`. They were made by the CI run of `.ci/run` on a clean clone of commit
+d5111e9, whose `signoff run` gave SIGNOFF FAIL only because the threshold_error row was not yet listed in
+`signoff/pending`. The table was written by `doc/results_table.py` from that run's `spec/values.csv`. A row marked
+pending stands in `signoff/pending` with its reason, and a row marked stretch gates nothing.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| static_low | at least 1.17 V | 1.196 | 1.194 | 1.192 | met |
+| static_high | at most 1.23 V | 1.207 | 1.201 | 1.213 | met |
+| ripple | at most 30 mV | 0.06505 | 0.6387 | 29.01 | met |
+| undershoot | at most 200 mV | 193.6 | 156 | 239.2 (missed) | missed, pending |
+| recovery | at most 1000 ns | 521.6 | 586.7 | 475.9 | met |
+| quiescent | at most 140 uA | 46.74 | not specified | not specified | met |
+| threshold_error | -10 to 10 mV | no figure | no figure | no figure | no figure, pending |
+| test_count | -1 to 1 counts | -0.2541 | 0.2972 | -0.5608 | met |
+| coupling | at least 0.85 | 0.9529 | 0.9566 | 0.9482 | met |
+| function_typical | at most 30 mV | 9.588 | not specified | not specified | met |
+| function | at most 30 mV | 9.588 | 7.776 | 15.18 | met |
+| startup | at most 10 us | 3.23 | 4.497 | 2.093 | met |
+| settling | at most 30 mV | 0.0193 | 0.2427 | 23.76 | met |
+| model_undershoot | -25 to 25 mV | no bench yet | no bench yet | no bench yet | not built, pending |
+| logic_bench | at most 0 | no bench yet | not specified | not specified | not built, pending |
+| logic_checks | at least 1 | no bench yet | not specified | not specified | not built, pending |
+| logic_reset | at most 0 | no bench yet | not specified | not specified | not built, pending |
+| flow_route | at most 0 | no bench yet | not specified | not specified | not built, pending |
+| flow_setup | at least 0 ns | no bench yet | not specified | not specified | not built, pending |
+| flow_hold | at least 0 ns | no bench yet | not specified | not specified | not built, pending |
+| undershoot_stretch | at most 120 mV | 193.6 (missed) | not specified | not specified | missed, stretch |
+| recovery_stretch | at most 500 ns | 521.6 (missed) | not specified | not specified | missed, stretch |
+| hold_pulses | at most 0 | 0 | 0 | 0 | met |
+| enable_phase | at most 10 us | 3.23 | 4.499 | 2.095 | met |
+
+The threshold_error row has no figure, because one of its 90 mismatch runs (ss_cold, sample 8) gave no single
+threshold (`doc/failures/comparator-alternating.rst`). The other 89 samples of the same run give thresholds of 1.1
+to 5.0 mV, and the mean plus three standard deviations is 3.0 mV at tt, 4.3 mV at ss_cold (29 samples) and 4.6 mV
+at ff_hot. The ripple at ff_hot is a limit cycle of 29.0 mV at 500 uA, within 1 mV of its limit, while the other
+loads stay under 0.1 mV.
+
+The quiescent row is specified at tt alone. Schematic `signoff sim` runs of the same bench at the other corners
+give 34.5 uA at ss_cold and 66.9 uA at ff_hot, with 4.9 and 6.6 uA drawn from vref (5.7 uA at tt).
+
+The step bench also prints the figures below, which no row bounds. They come from the same CI run.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gate swing dVg, 0.5 to 10 mA | mV | 196.2 | 155.6 | 248.8 |
+| Coupling eta in the step |  | 0.9648 | 0.9582 | 0.9647 |
+| Release recovery, 10 to 0.5 mA | ns | 760.7 | 906.5 | 757.2 |
+| Release overshoot | mV | 184.6 | 150.4 | 225.7 |
+| Margin to VrefH at re-entry | mV | 13.04 | 12.93 | 11.42 |
 
 ## 4. Tools and commands
 
