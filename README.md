@@ -83,8 +83,8 @@ pending stands in `signoff/pending` with its reason, and a row marked stretch ga
 The threshold_error row has no figure, because one of its 90 mismatch runs (ss_cold, sample 8) gave no single
 threshold (`doc/failures/comparator-alternating.rst`). The other 89 samples of the same run give thresholds of 1.1
 to 5.0 mV, and the mean plus three standard deviations is 3.0 mV at tt, 4.3 mV at ss_cold (29 samples) and 4.6 mV
-at ff_hot. The ripple at ff_hot is a limit cycle of 29.0 mV at 500 uA, within 1 mV of its limit, while the other
-loads stay under 0.1 mV.
+at ff_hot. The ripple at ff_hot is 29.0 mV peak to peak at 500 uA, within 1 mV of its limit, while the other loads
+stay under 0.1 mV there.
 
 The quiescent row is specified at tt alone. Schematic `signoff sim` runs of the same bench at the other corners
 give 34.5 uA at ss_cold and 66.9 uA at ff_hot, with 4.9 and 6.6 uA drawn from vref (5.7 uA at tt).
@@ -105,7 +105,8 @@ The project needs `signoff`, the sign-off command installed on the build machine
 `signoff/vashi.toml` at every corner and holds each figure to the specification. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It
 also needs ngspice (with `vlnggen` and d_cosim), Verilator, Icarus Verilog and Python 3 with numpy, scipy and
-pytest, which the make targets install.
+pytest. The make targets install the Python packages, and `.ci/run` installs the other tools with apt where they
+are missing.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -127,4 +128,4 @@ prints `signoff/pending` and runs `signoff run` on each configuration in `signof
 | `rtl/`       | `step_ctrl` and its co-simulation wrapper `step_ctrl_cosim`                   |
 | `signoff/`   | the sign-off configuration, the locked limits and the pending list            |
 | `tests/`     | pytest suite of the measurements, the controller bench and the co-simulation  |
-| `doc/`       | design review, schematic conventions and notes on design failures             |
+| `doc/`       | design review, schematic conventions, notes on design failures, results-table script |
