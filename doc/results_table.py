@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# results_table.py  README results table from signoff sim runs
+# results_table.py  README results table from a signoff run
 # ==============================================================================
 
 import csv
@@ -13,32 +13,38 @@ CONFIGS = ["signoff/vashi.limits.toml", "signoff/vashi.toml"]
 
 
 def load():
-    found, benches = [], set()
+    rows, benches = [], set()
     for config in CONFIGS:
         with open(config, "rb") as handle:
             data = tomllib.load(handle)
-        found += data.get("spec", [])
+        rows += data.get("spec", [])
         benches |= {bench["name"] for bench in data.get("bench", [])}
-    return found, benches
-
-
-def values(folders):
-    """{row: {corner: [values]}} from every spec/values.csv below the folders."""
-    table = {}
-    for folder in folders:
-        for path in sorted(set(Path(folder).glob("spec/values.csv")) | set(Path(folder).glob("*/spec/values.csv"))):
-            with open(path) as handle:
-                for record in csv.DictReader(handle):
-                    corner = record["where"].split("_sample")[0].split(" ")[0]
-                    table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    return table
+    return rows, benches
 
 
 def pending():
-    """Rows of this configuration listed in signoff/pending."""
     with open("signoff/pending") as handle:
         keys = [line.split()[0] for line in handle if line.strip() and not line.lstrip().startswith("#")]
     return {key.split(":")[2] for key in keys if key.startswith("vashi:spec:")}
+
+
+def values(folder):
+    """{row: {corner: [values]}} from the run's spec/values.csv."""
+    table = {}
+    with open(Path(folder) / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return table
+
+
+def statuses(folder, rows):
+    """Each row's status as signoff wrote it in spec/table.md, whose rows keep the configuration's order."""
+    lines = (Path(folder) / "spec" / "table.md").read_text().splitlines()[2:]
+    found = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines if line.strip()]
+    if len(found) != len(rows) or any(cells[0] != row["about"] for cells, row in zip(found, rows)):
+        sys.exit("results_table: spec/table.md does not list the configuration's rows in order")
+    return {row["name"]: cells[-1] for cells, row in zip(found, rows)}
 
 
 def limit(row):
@@ -50,58 +56,34 @@ def limit(row):
     return f"at least {row['min']}{unit}"
 
 
-def worst(row, numbers):
-    if "max" in row and "min" not in row:
-        return max(numbers)
-    if "min" in row and "max" not in row:
-        return min(numbers)
-    return max(numbers, key=abs)
+def cell(numbers):
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}"
+    return f"{min(numbers):.4g} to {max(numbers):.4g}"
 
 
-def three_sigma(numbers):
-    mean = sum(numbers) / len(numbers)
-    sigma = (sum((number - mean) ** 2 for number in numbers) / len(numbers)) ** 0.5
-    return mean + 3 * sigma if mean >= 0 else mean - 3 * sigma
-
-
-def within(row, number):
-    return ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
-
-
-def main(folders):
-    measured = values(folders)
-    specs, benches = load()
-    open_rows = pending()
+def main(folder):
+    rows, benches = load()
+    measured, judged, listed = values(folder), statuses(folder, rows), pending()
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | Status |", "|---|---|---|---|---|---|"]
-    for row in specs:
+    for row in rows:
         corners = row.get("corners", CORNERS)
-        if row["figure"].split(".")[0] not in benches:
-            cells = ["no bench yet" if corner in corners else "not specified" for corner in CORNERS]
-            lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + " | not built, pending |")
-            continue
-        cells, missed, seen = [], False, False
+        built = row["figure"].split(".")[0] in benches
+        cells = []
         for corner in CORNERS:
             numbers = measured.get(row["name"], {}).get(corner)
             if corner not in corners:
                 cells.append("not specified")
-            elif not numbers:
-                cells.append("no figure")
+            elif not built:
+                cells.append("no bench yet")
             else:
-                figure = worst(row, numbers) if not row.get("samples") else three_sigma(numbers)
-                seen = True
-                missed |= not within(row, figure)
-                cells.append(f"{figure:.4g}" + ("" if within(row, figure) else " (missed)"))
-        if not seen or "no figure" in cells:
-            status = "no figure"
-        else:
-            status = "missed" if missed else "met"
-        if row["name"] in open_rows:
+                cells.append(cell(numbers) if numbers else "no figure")
+        status = judged[row["name"]]
+        if row["name"] in listed:
             status += ", pending"
-        if row.get("stretch"):
-            status += ", stretch"
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["build/runs"])
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vashi")

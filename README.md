@@ -50,35 +50,36 @@ The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin
 All figures below come from the schematic: no block is drawn or extracted yet, and every block carries the
 estimated wire loads of `doc/conventions.rst`. They were made by the CI run of `.ci/run` on a clean clone of commit
 d5111e9, whose `signoff run` gave SIGNOFF FAIL only because the threshold_error row was not yet listed in
-`signoff/pending`. The table was written by `doc/results_table.py` from that run's `spec/values.csv`. A row marked
-pending stands in `signoff/pending` with its reason, and a row marked stretch gates nothing.
+`signoff/pending`. The table was written by `doc/results_table.py` from that run's `spec/values.csv` and `spec/table.md`,
+whose status it copies. A corner with several runs (enable phases) shows their range. A row marked pending stands
+in `signoff/pending` with its reason, and a row marked stretch gates nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| static_low | at least 1.17 V | 1.196 | 1.194 | 1.192 | met |
-| static_high | at most 1.23 V | 1.207 | 1.201 | 1.213 | met |
-| ripple | at most 30 mV | 0.06505 | 0.6387 | 29.01 | met |
-| undershoot | at most 200 mV | 193.6 | 156 | 239.2 (missed) | missed, pending |
-| recovery | at most 1000 ns | 521.6 | 586.7 | 475.9 | met |
-| quiescent | at most 140 uA | 46.74 | not specified | not specified | met |
-| threshold_error | -10 to 10 mV | no figure | no figure | no figure | no figure, pending |
-| test_count | -1 to 1 counts | -0.2541 | 0.2972 | -0.5608 | met |
-| coupling | at least 0.85 | 0.9529 | 0.9566 | 0.9482 | met |
-| function_typical | at most 30 mV | 9.588 | not specified | not specified | met |
-| function | at most 30 mV | 9.588 | 7.776 | 15.18 | met |
-| startup | at most 10 us | 3.23 | 4.497 | 2.093 | met |
-| settling | at most 30 mV | 0.0193 | 0.2427 | 23.76 | met |
-| model_undershoot | -25 to 25 mV | no bench yet | no bench yet | no bench yet | not built, pending |
-| logic_bench | at most 0 | no bench yet | not specified | not specified | not built, pending |
-| logic_checks | at least 1 | no bench yet | not specified | not specified | not built, pending |
-| logic_reset | at most 0 | no bench yet | not specified | not specified | not built, pending |
-| flow_route | at most 0 | no bench yet | not specified | not specified | not built, pending |
-| flow_setup | at least 0 ns | no bench yet | not specified | not specified | not built, pending |
-| flow_hold | at least 0 ns | no bench yet | not specified | not specified | not built, pending |
-| undershoot_stretch | at most 120 mV | 193.6 (missed) | not specified | not specified | missed, stretch |
-| recovery_stretch | at most 500 ns | 521.6 (missed) | not specified | not specified | missed, stretch |
-| hold_pulses | at most 0 | 0 | 0 | 0 | met |
-| enable_phase | at most 10 us | 3.23 | 4.499 | 2.095 | met |
+| static_low | at least 1.17 V | 1.196 | 1.194 | 1.192 | met on the schematic |
+| static_high | at most 1.23 V | 1.207 | 1.201 | 1.213 | met on the schematic |
+| ripple | at most 30 mV | 0.06505 | 0.6387 | 29.01 | met on the schematic |
+| undershoot | at most 200 mV | 193.6 | 156 | 239.2 | missed on the schematic, pending |
+| recovery | at most 1000 ns | 521.6 | 586.7 | 475.9 | met on the schematic |
+| quiescent | at most 140 uA | 46.74 | not specified | not specified | met on the schematic |
+| threshold_error | -10 to 10 mV | no figure | no figure | no figure | not measured, pending |
+| test_count | -1 to 1 counts | -0.2541 | 0.2972 | -0.5608 | met on the schematic |
+| coupling | at least 0.85 | 0.9529 | 0.9566 | 0.9482 | met on the schematic |
+| function_typical | at most 30 mV | 9.588 | not specified | not specified | met on the schematic |
+| function | at most 30 mV | 9.588 | 7.776 | 15.18 | met on the schematic |
+| startup | at most 10 us | 3.23 | 4.497 | 2.093 | met on the schematic |
+| settling | at most 30 mV | 0.0193 | 0.2427 | 23.76 | met on the schematic |
+| model_undershoot | -25 to 25 mV | no bench yet | no bench yet | no bench yet | not measured, pending |
+| logic_bench | at most 0 | no bench yet | not specified | not specified | not measured, pending |
+| logic_checks | at least 1 | no bench yet | not specified | not specified | not measured, pending |
+| logic_reset | at most 0 | no bench yet | not specified | not specified | not measured, pending |
+| flow_route | at most 0 | no bench yet | not specified | not specified | not measured, pending |
+| flow_setup | at least 0 ns | no bench yet | not specified | not specified | not measured, pending |
+| flow_hold | at least 0 ns | no bench yet | not specified | not specified | not measured, pending |
+| undershoot_stretch | at most 120 mV | 193.6 | not specified | not specified | missed on the schematic (stretch) |
+| recovery_stretch | at most 500 ns | 521.6 | not specified | not specified | missed on the schematic (stretch) |
+| hold_pulses | at most 0 | 0 | 0 | 0 | met on the schematic |
+| enable_phase | at most 10 us | 3.228 to 3.23 | 4.497 to 4.499 | 2.093 to 2.095 | met on the schematic |
 
 The threshold_error row has no figure, because one of its 90 mismatch runs (ss_cold, sample 8) gave no single
 threshold (`doc/failures/comparator-alternating.rst`). The other 89 samples of the same run give thresholds of 1.1
