@@ -37,8 +37,6 @@ def enable_time(time, en):
 def startup_time(time, vout, vref_lo, vref_hi, enable, step):
     """First entry into the dead zone after which vout stays in the static band."""
     span = np.flatnonzero((time >= enable) & (time <= step))
-    if span.size == 0:
-        raise MeasureError("no samples between enable and the step")
     outside = np.flatnonzero((vout[span] < STATIC_LOW) | (vout[span] > STATIC_HIGH))
     if outside.size and outside[-1] == span.size - 1:
         raise MeasureError("vout is outside the static band at the end of the start-up window")

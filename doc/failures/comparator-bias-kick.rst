@@ -10,7 +10,7 @@ gain, so the auto-zero level of one comparator was stored with one pbias and rea
 
 The second-stage loads now take their gate from pcas, a local 1 uA diode fed from the nbias mirror with 0.3 pF of
 its own, and pbias feeds only the first stages. An error on pcas moves the second stage's trip point, which the
-first stage's gain divides. The schematic offset runs after the change are monotonic, with thresholds of 3.4 and
+first stage's gain divides. Schematic ``signoff sim`` runs of the offset bench without mismatch after the change are monotonic, with thresholds of 3.4 and
 3.6 mV at ff_hot, 1.4 and 1.6 mV at ss_cold and 2.4 and 2.1 mV at tt (no mismatch). A larger pbias capacitor (4.4
 pF) was tried first and did not stop the steps, and by hand estimate it would have slowed pbias at enable to
 about 4 us.
