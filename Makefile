@@ -6,12 +6,29 @@ ROOT     := $(abspath .)
 COSIM    := build/cosim
 RTL      := rtl/step_ctrl_cosim.sv rtl/step_ctrl.sv
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+BLOCKS   := $(basename $(notdir $(filter-out layout/draw.py layout/png.py,$(wildcard layout/*.py))))
+GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all build cosim deps test signoff clean
+.PHONY: all build cosim gds png deps test signoff clean
 
 all: build
 
-build: cosim
+build: cosim gds
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# committed pictures of the drawn blocks
+png: $(GDS)
+	$(KLAYOUT_PYTHON) layout/png.py $(GDS)
 
 # ------------------------------------------------------------------------------
 # Controller library for d_cosim
@@ -50,4 +67,4 @@ signoff: deps cosim
 	    signoff run $$config || status=1; done; exit $$status
 
 clean:
-	rm -rf $(COSIM)
+	rm -rf $(COSIM) build/gds

@@ -4,20 +4,15 @@
 * enable.sp  start-up with en at a set phase of clk
 * ==============================================================================
 
-.include sources.inc
-.include ../circuits/vashi_ldo.spice
-
 * en rises at ten, which the row steps across one clock period
 .param ten = 500n
-ven  ensrc 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
-ren  ensrc en 50
+.include ldo_rig.inc
+
+* test load off
 vlon lonsrc 0 0
 rlon lonsrc load_on 50
 
-xdut vin 0 vout vref clk en load_on above below vashi_ldo
-
 * 0.5 mA load with compliance near ground
-cload vout 0 200p
 bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 
 .control

@@ -4,19 +4,14 @@
 * quiescent.sp  supply and reference current less the load
 * ==============================================================================
 
-.include sources.inc
-.include ../circuits/vashi_ldo.spice
+.param ten = 500n
+.include ldo_rig.inc
 
-* enable at 0.5 us, test load off
-ven  ensrc 0 pwl(0 0 0.5u 0 0.501u {vdd})
-ren  ensrc en 50
+* test load off
 vlon lonsrc 0 0
 rlon lonsrc load_on 50
 
-xdut vin 0 vout vref clk en load_on above below vashi_ldo
-
 * 50 uA load behind a current probe
-cload vout 0 200p
 vprobe vout vload 0
 bload vload 0 i = 50u * min(1, max(v(vload), 0) / 0.2)
 

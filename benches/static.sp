@@ -4,19 +4,14 @@
 * static.sp  load staircase after start-up
 * ==============================================================================
 
-.include sources.inc
-.include ../circuits/vashi_ldo.spice
+.param ten = 500n
+.include ldo_rig.inc
 
-* enable at 0.5 us, test load off
-ven  ensrc 0 pwl(0 0 0.5u 0 0.501u {vdd})
-ren  ensrc en 50
+* test load off
 vlon lonsrc 0 0
 rlon lonsrc load_on 50
 
-xdut vin 0 vout vref clk en load_on above below vashi_ldo
-
 * seven loads of 3 us each from 7 us, 10 ns edges
-cload vout 0 200p
 viset iset 0 pwl(0 50u 10u 50u 10.01u 0.1m 13u 0.1m 13.01u 0.2m 16u 0.2m 16.01u 0.5m
 +                19u 0.5m 19.01u 2m 22u 2m 22.01u 5m 25u 5m 25.01u 10m)
 bload vout 0 i = v(iset) * min(1, max(v(vout), 0) / 0.2)

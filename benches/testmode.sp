@@ -1,30 +1,23 @@
 * VASHI test-mode bench: co-simulated step_ctrl and the on-chip test load
 
 * ==============================================================================
-* testmode.sp  one production step test from 9 us
+* testmode.sp  one production step test from 7 us
 * ==============================================================================
 
-.include sources.inc
-.include ../circuits/vashi_ldo.spice
-
-* enable at 0.5 us
-ven ensrc 0 pwl(0 0 0.5u 0 0.501u {vdd})
-ren ensrc en 50
-
-xdut vin 0 vout vref clk en load_on above below vashi_ldo
+.param ten = 500n
+.include ldo_rig.inc
 
 * 0.5 mA bench load with compliance near ground
-cload vout 0 200p
 bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 
 * ------------------------------------------------------------------------------
 * Tester and controller
 * ------------------------------------------------------------------------------
 
-* reset released at 0.2 us; start covers the clock edge at 9.02 us
+* reset released at 0.2 us; start covers the clock edge at 7.02 us
 vrst   rstsrc   0 pwl(0 0 0.2u 0 0.201u {vdd})
 rrst   rstsrc   rst_n 50
-vstart startsrc 0 pwl(0 0 8.95u 0 8.951u {vdd} 9.05u {vdd} 9.051u 0)
+vstart startsrc 0 pwl(0 0 6.95u 0 6.951u {vdd} 7.05u {vdd} 7.051u 0)
 rstart startsrc start 50
 
 aadc  [clk rst_n start below above] [clk_d rst_d start_d below_d above_d] adc
@@ -53,7 +46,7 @@ rl_c7    c7       0 1meg
 .control
 set num_threads=1
 save vout load_on done flag overflow c0 c1 c2 c3 c4 c5 c6 c7 xdut.vref_lo xdut.vref_hi
-tran 0.5n 14u 0 2n
+tran 0.5n 10u 0 2n
 let vref_lo = v(xdut.vref_lo)
 let vref_hi = v(xdut.vref_hi)
 set wr_singlescale

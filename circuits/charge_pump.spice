@@ -127,35 +127,4 @@ xsup_dump  vss up sup vin  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * ------------------------------------------------------------------------------
 xmclamp    vg en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_en_b     en_b     vss 2f
-cw_up_b     up_b     vss 2f
-cw_dn_on    dn_on    vss 2f
-cw_dn_off   dn_off   vss 2f
-cw_dn_low   dn_low   vss 2f
-cw_armed    armed    vss 2f
-cw_armed_b  armed_b  vss 2f
-cw_armed_d  armed_d  vss 2f
-cw_clear_set clear_set vss 2f
-cw_seen     seen     vss 2f
-cw_start    start    vss 2f
-cw_start_b  start_b  vss 2f
-cw_rref_p   rref_p   vss 2f
-cw_nref     nref     vss 2f
-cw_rep      rep      vss 2f
-cw_rep_hi   rep_hi   vss 2f
-cw_kick     kick     vss 2f
-cw_lim      lim      vss 2f
-cw_mid      mid      vss 2f
-cw_pa       pa       vss 2f
-cw_xdn      xdn      vss 2f
-cw_xup      xup      vss 2f
-cw_yup      yup      vss 2f
-cw_ndn      ndn      vss 2f
-cw_sdn      sdn      vss 2f
-cw_st_src   st_src   vss 2f
-cw_sup      sup      vss 2f
-
 .ends charge_pump

@@ -129,47 +129,4 @@ xch_both    both    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xlive1    both phi1_b vss vss vin vin live1 sky130_fd_sc_hd__and2_1
 xlive2    both phi2_b vss vss vin vin live2 sky130_fd_sc_hd__and2_1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw_sync1    sync1    vss 2f
-cw_ens      ens      vss 2f
-cw_ens_b    ens_b    vss 2f
-cw_gap_in1  gap_in1  vss 2f
-cw_gap1_rc  gap1_rc  vss 2f
-cw_gap1_sn  gap1_sn  vss 2f
-cw_gap_b1   gap_b1   vss 2f
-cw_gap_in2  gap_in2  vss 2f
-cw_gap2_rc  gap2_rc  vss 2f
-cw_gap2_sn  gap2_sn  vss 2f
-cw_clk_g    clk_g    vss 2f
-cw_az_in1   az_in1   vss 2f
-cw_az1_rc   az1_rc   vss 2f
-cw_az1_sn   az1_sn   vss 2f
-cw_az_b1    az_b1    vss 2f
-cw_az_in2   az_in2   vss 2f
-cw_az2_rc   az2_rc   vss 2f
-cw_az2_sn   az2_sn   vss 2f
-cw_clk_a    clk_a    vss 2f
-cw_clk_a_b  clk_a_b  vss 2f
-cw_both     both     vss 2f
-cw_cnt1    cnt1    vss 2f
-cw_cnt1_b  cnt1_b  vss 2f
-cw_cnt2    cnt2    vss 2f
-cw_cnt2_b  cnt2_b  vss 2f
-cw_cnt3    cnt3    vss 2f
-cw_cnt3_b  cnt3_b  vss 2f
-cw_cnt4    cnt4    vss 2f
-cw_cnt4_b  cnt4_b  vss 2f
-cw_cnt5    cnt5    vss 2f
-cw_cnt5_b  cnt5_b  vss 2f
-cw_cnt6_b  cnt6_b  vss 2f
-cw_cnt2_s  cnt2_s  vss 2f
-cw_cnt3_s  cnt3_s  vss 2f
-cw_cnt4_s  cnt4_s  vss 2f
-cw_cnt5_s  cnt5_s  vss 2f
-cw_cnt6_s  cnt6_s  vss 2f
-cw_en_b     en_b     vss 2f
-
 .ends phase_gen

@@ -29,6 +29,9 @@ xpump above below en vref vg nbias pbias vin vss charge_pump
 xpass vin vg vout pass_stage
 xload load_on vout vin vss test_load
 
+* start-up hold of the output
+xclamp  en vout pbias vin vss start_clamp
+
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------------

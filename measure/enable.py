@@ -3,7 +3,7 @@
 # enable.py  start-up time from one enable phase
 # ==============================================================================
 
-from common import data_file, emit, read_table, run
+from common import data_file, emit, read_table, run, window
 from step import enable_time, startup_time
 
 COLUMNS = ["time", "vout", "vref_lo", "vref_hi", "en"]
@@ -15,7 +15,9 @@ def main(arguments):
     enable = enable_time(time, table["en"])
     startup = startup_time(time, table["vout"], table["vref_lo"], table["vref_hi"],
                            enable, time[-1])
+    _, starting = window(time, table["vout"], enable, time[-1])
     emit("startup_us", (startup - enable) * 1e6)
+    emit("startup_min_v", starting.min())
 
 
 if __name__ == "__main__":

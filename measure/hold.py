@@ -3,10 +3,11 @@
 # hold.py  false comparator pulses from the hold bench
 # ==============================================================================
 
-import os
-import sys
-
 import numpy as np
+
+from common import MeasureError, data_file, emit, read_table, run
+
+COLUMNS = ["time", "in", "above", "below"]
 
 # input levels of the three holds (V) and the band that counts as held
 INSIDE = 1.200
@@ -20,15 +21,6 @@ LOGIC = 0.81
 # time for the pair to settle after the input moves, and the shortest hold
 SETTLE = 150e-9
 MINIMUM_HOLD = 500e-9
-
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: garbled waveform table")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def windows(time, held):
@@ -67,7 +59,7 @@ def count(wave):
     spans = {name: windows(time, np.abs(vin - value) < BAND)
              for name, value in (("inside", INSIDE), ("above", ABOVE), ("below", BELOW))}
     if not all(spans.values()):
-        raise ValueError("input never holds one of the three levels")
+        raise MeasureError("input never holds one of the three levels")
 
     for start, end in spans["inside"]:
         parts["inside_pulses"] += rises(time, above, start, end) + rises(time, below, start, end)
@@ -80,21 +72,12 @@ def count(wave):
     return parts
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "hold.dat")
-    wave = load(path)
-    for name in ("time", "in", "above", "below"):
-        if name not in wave:
-            raise ValueError(f"{path}: no column {name}")
-    parts = count(wave)
-    print(f"false_pulses = {sum(parts.values())}")
+def main(arguments):
+    parts = count(read_table(data_file("hold", arguments), COLUMNS))
+    emit("false_pulses", sum(parts.values()))
     for name, value in parts.items():
-        print(f"{name} = {value}")
+        emit(name, value)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        sys.exit(f"hold: {error}")
+    run(main)

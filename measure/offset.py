@@ -1,82 +1,80 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# offset.py  comparator trip points from the offset bench
+# offset.py  comparator trip points and auto-zero residuals
 # ==============================================================================
-
-import os
-import sys
 
 import numpy as np
 
-# sample each decision this long before its own phase rises
+from common import MeasureError, crossings, data_file, emit, read_table, run
+
+COLUMNS = ["time", "in", "ref", "phi1", "phi2", "outa", "outb",
+           "az1", "az2", "out1_a", "gate_a", "out1_b", "gate_b"]
+
+# each decision is read this long before its own phase rises, and each
+# residual this long before its auto-zero pulse falls
 SAMPLE_BEFORE = 1e-9
 
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: garbled waveform table")
-    return {name: data[:, index] for index, name in enumerate(names)}
+# the first auto-zeroes after enable start from a far-off state
+SKIPPED_ZEROES = 3
 
 
-def rising_edges(time, signal, level):
-    high = signal > level
-    index = np.nonzero(~high[:-1] & high[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def supply_level(table):
+    supply = max(table["phi1"].max(), table["phi2"].max())
+    if supply < 1.0:
+        raise MeasureError("phases never ran")
+    return supply
 
 
-def trip_point(time, vin, ref, decision, phase, supply):
-    """Signed trip point (V) of one comparator, in minus ref, read at the end of every live window."""
-    level = supply / 2
-    ends = rising_edges(time, phase, level)[1:] - SAMPLE_BEFORE
+def trip_point(time, difference, decision, phase, level):
+    """Signed trip point (V) of one comparator, read at the end of every live window."""
+    ends = crossings(time, phase, level, +1)[1:] - SAMPLE_BEFORE
     if len(ends) < 4:
-        raise ValueError("too few live windows")
-    difference = np.interp(ends, time, vin - ref)
+        raise MeasureError("too few live windows")
+    offsets = np.interp(ends, time, difference)
     above = np.interp(ends, time, decision) > level
     if above.all() or not above.any():
-        raise ValueError("input ramp does not cross the threshold")
+        raise MeasureError("input ramp does not cross the threshold")
 
     # bracket the last low-to-high change; the ramp must not cross back
-    change = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(change) == 0:
-        raise ValueError("decision falls while the input rises")
+    change = np.flatnonzero(~above[:-1] & above[1:])
+    if len(change) == 0 or not above[change[-1] + 1:].all():
+        raise MeasureError("decision falls while the input rises")
     last = change[-1]
-    if not above[last + 1:].all():
-        raise ValueError("decision falls while the input rises")
-    return 0.5 * (difference[last] + difference[last + 1])
+    return 0.5 * (offsets[last] + offsets[last + 1])
+
+
+def residual(time, out1, gate, pulse, level):
+    """Largest |out1 - gate| (V) at the end of auto-zero, after the first pulses."""
+    ends = crossings(time, pulse, level, -1)[SKIPPED_ZEROES:] - SAMPLE_BEFORE
+    if len(ends) < 4:
+        raise MeasureError("too few auto-zero pulses")
+    return np.abs(np.interp(ends, time, out1 - gate)).max()
 
 
 def measure(path):
-    wave = load(path)
-    for name in ("time", "in", "ref", "phi1", "phi2", "outa", "outb"):
-        if name not in wave:
-            raise ValueError(f"{path}: no column {name}")
-    supply = max(wave["phi1"].max(), wave["phi2"].max())
-    if supply < 1.0:
-        raise ValueError("phases never ran")
+    table = read_table(path, COLUMNS)
+    time = table["time"]
+    level = supply_level(table) / 2
+    difference = table["in"] - table["ref"]
 
     # A is masked while phi1 is high, so its window ends at phi1 rising
-    time = wave["time"]
-    threshold_a = trip_point(time, wave["in"], wave["ref"], wave["outa"], wave["phi1"], supply)
-    threshold_b = trip_point(time, wave["in"], wave["ref"], wave["outb"], wave["phi2"], supply)
+    threshold_a = trip_point(time, difference, table["outa"], table["phi1"], level)
+    threshold_b = trip_point(time, difference, table["outb"], table["phi2"], level)
     worst = threshold_a if abs(threshold_a) >= abs(threshold_b) else threshold_b
-    return 1e3 * threshold_a, 1e3 * threshold_b, 1e3 * worst
+
+    residual_a = residual(time, table["out1_a"], table["gate_a"], table["az1"], level)
+    residual_b = residual(time, table["out1_b"], table["gate_b"], table["az2"], level)
+    return {"threshold_a_mv": 1e3 * threshold_a,
+            "threshold_b_mv": 1e3 * threshold_b,
+            "threshold_error_mv": 1e3 * worst,
+            "residual_a_mv": 1e3 * residual_a,
+            "residual_b_mv": 1e3 * residual_b}
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "offset.dat")
-    threshold_a, threshold_b, worst = measure(path)
-    print(f"threshold_a_mv = {threshold_a:.3f}")
-    print(f"threshold_b_mv = {threshold_b:.3f}")
-    print(f"threshold_error_mv = {worst:.3f}")
+def main(arguments):
+    for name, value in measure(data_file("offset", arguments)).items():
+        emit(name, value)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, ValueError) as error:
-        sys.exit(f"offset: {error}")
+    run(main)

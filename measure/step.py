@@ -111,17 +111,27 @@ def main(arguments):
         error = max(error, np.abs(samples - VOUT_TARGET).max())
 
     startup = startup_time(time, vout, vref_lo, vref_hi, enable, step)
+    _, starting = window(time, vout, enable, step)
+
+    # taps through the step and release, against their level before enable
+    deviation = 0.0
+    for tap in (vref_lo, vref_hi):
+        rest = time_mean(time, tap, enable - BASELINE, enable)
+        _, samples = window(time, tap, step - SETTLED, time[-1])
+        deviation = max(deviation, np.abs(samples - rest).max())
 
     emit("undershoot_mv", undershoot * 1e3)
     emit("recovery_ns", (reentry - step) * 1e9)
     emit("dvg_mv", dvg * 1e3)
     emit("eta", eta)
     emit("startup_us", (startup - enable) * 1e6)
+    emit("startup_min_v", starting.min())
     emit("settled_pp_mv", settled_pp * 1e3)
     emit("regulation_error_mv", error * 1e3)
     emit("release_recovery_ns", (return_time - release) * 1e9)
     emit("release_overshoot_mv", overshoot * 1e3)
     emit("reentry_margin_mv", margin * 1e3)
+    emit("tap_deviation_mv", deviation * 1e3)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,14 @@ def test_known_startup(tmp_path, settle):
     assert values["startup_us"] == pytest.approx(settle, abs=2e-3)
 
 
+def test_startup_dip(tmp_path):
+    waveform = enable_waveform(0.5125, 3.0)
+    dip = np.interp(waveform["time"], np.array([0, 0.5125, 0.6, 0.7, 8.5]) * US, [0, 0, -0.1, 0, 0])
+    waveform["vout"] = waveform["vout"] + dip
+    values = figures(measure(tmp_path, waveform))
+    assert values["startup_min_v"] == pytest.approx(-0.1 + 1.2 * 0.0875 / 2.0, abs=2e-3)
+
+
 def test_late_enable(tmp_path):
     values = figures(measure(tmp_path, enable_waveform(0.5875, 4.0, overshoot=False)))
     assert values["startup_us"] == pytest.approx(4.0, abs=2e-3)

@@ -169,3 +169,24 @@ def test_truncated_row(tmp_path):
     lines[100] = " ".join(lines[100].split()[:-2])
     path.write_text("\n".join(lines) + "\n")
     assert failed(run_measure("step.py", path))
+
+
+def test_startup_dip_and_tap_kick(tmp_path):
+    waveform = step_waveform()
+    time = waveform["time"]
+    dip = np.interp(time, np.array([0, 0.5, 0.6, 0.7, 16]) * US, [0, 0, -0.13, 0, 0])
+    waveform["vout"] = waveform["vout"] + dip
+    kick = np.interp(time, np.array([0, 9.0, 9.05, 9.3, 16]) * US, [0, 0, 4e-3, 0, 0])
+    waveform["vref_hi"] = waveform["vref_hi"] + kick
+    waveform["vref_lo"] = waveform["vref_lo"] - 0.5 * kick
+    values = figures(measure(tmp_path, waveform))
+    assert values["startup_min_v"] == pytest.approx(-0.07, abs=1e-3)
+    assert values["tap_deviation_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_tap_kick_either_tap(tmp_path):
+    waveform = step_waveform()
+    kick = np.interp(waveform["time"], np.array([0, 12.5, 12.55, 12.8, 16]) * US,
+                     [0, 0, -3e-3, 0, 0])
+    waveform["vref_lo"] = waveform["vref_lo"] + kick
+    assert figures(measure(tmp_path, waveform))["tap_deviation_mv"] == pytest.approx(3.0, abs=0.01)
