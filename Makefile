@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BLOCKS   := $(basename $(notdir $(filter-out layout/draw.py layout/png.py,$(wildcard layout/*.py))))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(BLOCKS)))
 
-.PHONY: all build cosim gds png deps test signoff clean
+.PHONY: all build cosim gds png deps test signoff crossings clean
 
 all: build
 
@@ -65,6 +65,11 @@ signoff: deps cosim
 	cat signoff/pending
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; done; exit $$status
+
+# block benches at the corners between the signed-off ones, outside CI
+crossings: deps cosim gds
+	signoff sim crossings/vashi_crossings.toml coupling offset phases pump enable \
+	    --out build/signoff/crossings
 
 clean:
 	rm -rf $(COSIM) build/gds

@@ -48,7 +48,7 @@ rgate    vg_src vg      10
 * ------------------------------------------------------------------------------
 * pbias decoupling, first-stage loads on their auto-zero diodes, and the
 * nbias copy that feeds each pair's second-stage bias
-xcpb_hi  pbias vin vin vin     sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpb_hi  vin pbias vin vin     sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs1a_hi  out1a_hi pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1a_hi  out1a_hi out1a_hi 0 0  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs1b_hi  out1b_hi pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,7 +56,7 @@ xn1b_hi  out1b_hi out1b_hi 0 0  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.8
 xncas_hi pcas_hi nbias 0 0      sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpcas_hi pcas_hi pcas_hi vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcpb_lo  pbias vin vin vin     sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpb_lo  vin pbias vin vin     sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs1a_lo  out1a_lo pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1a_lo  out1a_lo out1a_lo 0 0  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs1b_lo  out1b_lo pbias vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -57,10 +57,12 @@ xinv      out vss vss vin vin out_n sky130_fd_sc_hd__inv_1
 
 xenb      en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
 
-* pbias decoupling to vin
+* pbias decoupling to vin, about 0.35 pF at the bias
 * Every current source here turns pbias into a second input with unit gain,
 * so the kicks of the other pair must be filtered before they reach it.
-xcpb      pbias vin vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The gate sits only a threshold below vin, which leaves the channel in
+* moderate inversion at about 70% of its full gate capacitance.
+xcpb      vin pbias vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * second-stage bias pcas, a local copy of pbias
 * The second-stage loads enter triode at every decision and kick their gate
@@ -69,8 +71,8 @@ xcpb      pbias vin vin vin sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=1
 * one current density.
 xpcas     pcas   pcas     vin      vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncas     pcas   nbias    vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.3 pF keeps a kick near 20 mV and recovers in about 12 ns
-xcpc      pcas vin vin vin sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.2 pF at the bias keeps a kick near 25 mV and recovers in about 20 ns
+xcpc      vin pcas vin vin sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * comparator A auto-zeroes in az1 and is live in live1, B in az2 and live2
 xa        in ref az1 az1_b pbias pcas en_b outa outa_n vin vss az_comparator

@@ -25,7 +25,7 @@ The first review found ten faults. Severity is that of the failing case before t
        66 to 121 mV peak-to-peak.
      - serious
      - The pump current follows the pass current through a replica on vg (about Ipass/10, limited to 60 uA down and
-       50 uA up, floor about 1 uA), with a start-up latch.
+       48 uA up, floor about 1 uA), with a start-up latch.
      - ``static`` bench: ``ripple_50u_mv``, ``ripple_100u_mv``, ``ripple_200u_mv`` at every corner (row ``ripple``).
    * - 2
      - A comparator unmasked half a gap after its auto-zero is still undecided, fires false pump pulses, parks the
@@ -38,7 +38,7 @@ The first review found ten faults. Severity is that of the failing case before t
    * - 3
      - The gate swing at ff_hot with the MIM at its low corner gives 200 to 211 mV of undershoot.
      - serious
-     - Pass device sized for an inversion coefficient of at most 0.7 at ff_hot, Cc of about 140 pF for eta of at least
+     - Pass device sized for an inversion coefficient of at most 0.7 at ff_hot, Cc of 151 pF for eta of at least
        0.90.
      - ``coupling`` bench (row ``coupling``); ``step`` bench prints ``dvg_mv`` and ``eta`` beside ``undershoot_mv``.
    * - 4
@@ -56,7 +56,7 @@ The first review found ten faults. Severity is that of the failing case before t
      - The pump's overrun after re-entry at ff_hot is 22 mV and crosses the dead zone.
      - moderate
      - The overrun criterion with the larger Cc and a 20 ns decision.
-     - ``step`` bench: ``reentry_margin_mv`` at ff_hot.
+     - ``step`` bench prints ``reentry_margin_mv`` at every corner. No row bounds it.
    * - 7
      - The threshold-error budget of 3 + 7 mV gave 10.7 mV for the worse of two comparators, and was run at tt only.
      - moderate
@@ -66,7 +66,7 @@ The first review found ten faults. Severity is that of the failing case before t
      - The ladder and the pump reference load vref beyond its port limit.
      - moderate
      - The vref port allows 12 uA and the taps are budgeted at 2.5 mV.
-     - ``static`` and ``quiescent`` benches print ``i_vref_ua``.
+     - ``static`` and ``quiescent`` benches print ``i_vref_ua``. No row bounds it.
    * - 9
      - A plain bench current source drags vout below ground before enable, and slow start-up leaves the step bench
        measuring an unsettled output at ss_cold.
@@ -78,7 +78,7 @@ The first review found ten faults. Severity is that of the failing case before t
      - At 50 uA and ff_hot the gate must sit about 0.1 V below vin, outside an up pump that stops at vin - 0.2 V.
      - moderate
      - The up pump pulls vg to within 50 mV of vin.
-     - ``static`` bench: ``vg_50u_v`` at ff_hot.
+     - ``static`` bench prints ``vg_50u_v`` at every corner. No row bounds it.
 
 2. Findings of the second review
 ================================
@@ -113,3 +113,61 @@ the first circuit.
        The latch clears on the first fall of ``dn`` or the first rise of ``up``.
      - ``enable`` bench at eight phases of ``en`` across one clock period, at every corner (project row
        ``enable_phase``).
+
+3. Findings on the first cut
+============================
+
+The landed first cut was read as a designer reads it, with its waveforms, a mismatch sample opened at its inner
+nodes and a profile of every bench. The table gives each finding, its repair and the row that now covers it. A
+row listed in ``signoff/pending`` is not met yet, and its reason is given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At ss_cold the comparators' complementary reset switch is off (pfet) or below threshold (nfet) near 0.7 V,
+       so a +2 sigma draw leaves out1 60 to 225 mV from gate and the decisions alternate.
+     - serious
+     - An nfet_01v8_lvt reset switch with a half-width dummy (``doc/failures/comparator-alternating.rst``).
+     - ``offset`` bench prints ``residual_a_mv`` and ``residual_b_mv`` (row ``threshold_error``, 30 samples at three
+       corners, and row ``threshold_error`` of ``signoff/cmp_pair.toml`` on the extracted pair).
+   * - 14
+     - Limit cycle of 29 mV peak-to-peak at ff_hot and 500 uA, which a looser solver tolerance changes to 8.8 mV.
+     - serious
+     - Not repaired (``doc/failures/ripple-ff-hot.rst``).
+     - Project row ``ripple_margin`` (at most 20 mV at every load and corner).
+   * - 15
+     - The first fall of vg couples through Cc into the unpowered output, which reaches -0.19 V at tt and -0.32 V at
+       ss_cold.
+     - moderate
+     - ``start_clamp`` holds vout while en is asserted and vout is below one nfet threshold
+       (``doc/failures/startup-below-ground.rst``).
+     - Project rows ``startup_floor`` (step bench) and ``startup_floor_phase`` (enable bench, eight phases).
+   * - 16
+     - A release from 10 mA to 50 uA returns to the dead zone at I_up/Cc, 24 to 48 mV/us.
+     - serious
+     - Not repaired. Two switched boosts were tried and removed (``doc/failures/release-minimum-load.rst``).
+     - ``release`` bench, project row ``release_minimum_load``.
+   * - 17
+     - vref_hi and vref_lo move by up to 12 mV while the comparators' input capacitors switch between the tap and a
+       far-off output.
+     - moderate
+     - Not repaired (``doc/failures/tap-kick.rst``).
+     - ``step`` bench, project row ``tap_deviation`` (at most 2 mV).
+   * - 18
+     - CI took 88 minutes of its 120.
+     - serious
+     - Shorter step and test-mode windows.
+     - The wall time of each CI run.
+   * - 19
+     - The ff_hot undershoot of 239 mV misses its binding row. The kit pfet's slope at pass-device densities gives a
+       gate swing of about 247 mV for any width up to 30 mm.
+     - serious
+     - Not repaired. Three sizings are recorded in ``doc/failures/pass-gate-swing.rst``.
+     - Row ``undershoot``.

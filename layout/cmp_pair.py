@@ -330,24 +330,22 @@ def middle_caps(top):
     draw.rect(top, "nwell", -4.47, 2.72, 4.47, PFET_Y + 8.18)
     draw.rect(top, "nwell", -3.47, PFET_Y + 8.0, 3.47, 26.2)
 
-    # The schematic gives xcpb and xcpc their gate on vin and their drain on
-    # the bias, and they are drawn that way so LVS matches.
-    # xcpb gate and source to the VPWR rail, drain down to pbias
+    # xcpb source and drain to the VPWR rail, gate down to pbias
     (b_source, _), (b_drain, _) = sorted(cpb["s"] + cpb["d"])
     bx, by = cpb["g"]
-    vline(top, "met1", b_source, draw.ROW_HEIGHT, PFET_Y)
-    vline(top, "met1", bx, draw.ROW_HEIGHT, by)
-    vline(top, "met1", b_drain, BIAS["pbias"], PFET_Y)
-    draw.via_stack(top, b_drain, BIAS["pbias"], "met1", "met2", horizontal=False)
+    for column in (b_source, b_drain):
+        vline(top, "met1", column, draw.ROW_HEIGHT, PFET_Y)
+    vline(top, "met1", bx, BIAS["pbias"], by)
+    draw.via_stack(top, bx, BIAS["pbias"], "met1", "met2", horizontal=False)
 
-    # xcpc: gate and source to the xcpb source, drain up to the diode
+    # xcpc source and drain down to the xcpb columns, gate up to the diode
     (c_source, _), (c_drain, _) = sorted(cpc["s"] + cpc["d"])
     cx, cy = cpc["g"]
-    vline(top, "met1", c_source, 14.85, 15.9)
-    draw.rect(top, "met1", b_source - 0.115, 14.85, c_source + 0.115, 15.15)
-    draw.rect(top, "met1", c_source - 0.115, cy - 0.145, cx, cy + 0.145)
+    for lower, upper in ((b_source, c_source), (b_drain, c_drain)):
+        vline(top, "met1", upper, 14.85, 15.9)
+        draw.rect(top, "met1", min(lower, upper) - 0.115, 14.85, max(lower, upper) + 0.115, 15.15)
 
-    # diode source to vin over the top, drain to its gate and to the xcpc drain
+    # diode source to vin over the top, drain to its gate and to the xcpc gate
     (source, _), (drain, _) = sorted(diode["s"] + diode["d"])
     vline(top, "met1", source, 24.9, 25.35)
     vline(top, "met1", c_source, 21.9, 25.35)
@@ -357,13 +355,13 @@ def middle_caps(top):
     draw.rect(top, "met1", -2.0, 25.12, -1.7, 25.95)
     gx, gy = diode["g"]
     vline(top, "met1", drain, gy - 0.145, 22.9)
-    vline(top, "met1", c_drain, 21.9, gy + 0.145)
-    draw.rect(top, "met1", gx, gy - 0.145, c_drain + 0.115, gy + 0.145)
+    draw.rect(top, "met1", gx, gy - 0.145, drain + 0.115, gy + 0.145)
+    vline(top, "met1", cx, cy, gy)
 
-    # pcas down a met3 riser to its track
-    draw.via_stack(top, c_drain, 19.0, "met1", "met3", horizontal=False)
-    draw.via_stack(top, c_drain, BIAS["pcas"], "met2", "met3", horizontal=False)
-    link(top, c_drain, BIAS["pcas"], 19.0)
+    # pcas down a met3 riser from the xcpc gate to its track
+    draw.via_stack(top, cx, cy, "met1", "met3", horizontal=False)
+    draw.via_stack(top, cx, BIAS["pcas"], "met2", "met3", horizontal=False)
+    link(top, cx, BIAS["pcas"], cy)
 
     # nbias mirror below the row, drain up to the pcas track
     mirror = draw.mos(top, "nfet_01v8", -1.69, -2.3, 1.0, 1.0, gate="top")

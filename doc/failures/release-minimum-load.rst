@@ -1,0 +1,36 @@
+Slow release to the minimum load
+================================
+
+After a release from 10 mA to 50 uA the output rises about 300 mV. The pass device then carries only the load, and
+with its gate floating the output can only fall as fast as the up pump lifts vg against Cc, about I_up/Cc. At 50 uA
+the replica gives I_up of 5 to 7 uA, so the output falls at 24 to 48 mV/us and stays above the dead zone for several
+microseconds. The up current near re-entry must stay well under (Cc/C_L) x I_load, about 38 uA at this load, or the
+floating gate overruns the dead zone, so the pump's ratio cannot simply be raised.
+
+Two boosts of the up current, switched by a continuous-time comparator on vout, were tried in schematic runs of the
+release bench and then removed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Boost and threshold
+     - Back below VrefH after the release
+     - Output after the boost ends
+   * - 1
+     - 20 uA above 1.24 V
+     - 3.12 us at tt (debug run of the release deck)
+     - fell through the dead zone to below 1.18 V
+   * - 2
+     - 24 uA above 1.25 V
+     - 3.00 us at tt, 3.18 us at ff_hot, over 3.5 us at ss_cold (``signoff sim`` of the release bench)
+     - 1.12 V at tt
+
+With the boost on, the output falls at 115 to 130 mV/us, so the pass current drops to about half the load. When the
+boost stops, the floating gate can restore that current only after the output has fallen a further
+n Ut ln(2)/eta, and the dn pump of a few microamps at this load is too weak to stop it, so the output ends well
+below the dead zone. Any switched boost that is fast enough to return within 3 us leaves this shortfall. The
+repair needs an up current that tapers as the output nears the dead zone (a transconductance from vout, which is
+a feedback path that needs its own stability analysis), and is not built. The release bench prints the overshoot,
+the margin to VrefH 3 us after the release, and the return time where the run holds it, and the project row
+``release_minimum_load`` stands in ``signoff/pending``.
