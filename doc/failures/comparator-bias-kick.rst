@@ -14,3 +14,9 @@ first stage's gain divides. Schematic ``signoff sim`` runs of the offset bench w
 3.6 mV at ff_hot, 1.4 and 1.6 mV at ss_cold and 2.4 and 2.1 mV at tt (no mismatch). A larger pbias capacitor (4.4
 pF) was tried first and did not stop the steps, and by hand estimate it would have slowed pbias at enable to
 about 4 us.
+
+The pbias and pcas decoupling pfets of these runs had their gate on vin and their drain on the bias, so they were
+off and gave only junction and overlap capacitance. They now have their gate on the bias and give about 0.35 and
+0.2 pF, which a short ngspice run of the two devices measured at the three corners. The extracted pair with them
+gives thresholds of 2.35, 1.61 and 6.11 mV at tt, ss_cold and ff_hot (``signoff run signoff/cmp_pair.toml``, no
+mismatch).

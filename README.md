@@ -10,7 +10,9 @@ within the load edge. This AC-coupled high-impedance (ACHZ) gate loop is bang-ba
 time-interleaved, auto-zeroed inverter comparators watch each threshold of a 20 mV dead zone around 1.2 V, and a
 current-steering charge pump moves the gate between events. The pump current follows the pass current through a
 replica of the pass device (about Ipass/10, limited to 60 uA down and 48 uA up), and a start-up latch gives the
-full down current and a boost of about 40 uA from enable until the output first reaches the dead zone.
+full down current and a boost of about 40 uA from enable until the output first reaches the dead zone. A start
+clamp holds the output near ground from enable until the pass current passes about 150 uA, so that the first fall
+of vg cannot pull the unpowered output below ground through Cc.
 
 ## 1. Block diagram
 
@@ -26,8 +28,24 @@ together.
  clk ──► phase_gen ─► az1 az2 live1 live2           charge_pump ──► vg ──► pass_stage ──► vout ─┬─ 200 pF, load
  en  ──► phase_gen, cmp_pair, charge_pump           (mirror bias,          (pfet + Cc)          │
                                                      replica, latch)                            │
+ en, pbias ──────────────────────────────────────────────────────────► start_clamp ────────────┤
  step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
 ```
+
+The core (`cmp_pair`, `phase_gen` and `charge_pump`) is drawn by the klayout.db scripts in `layout/`, one a
+block, with the few shared drawing helpers of `layout/draw.py`. The two comparators of each pair are mirrored about
+a common axis, with identical placement of their input capacitors, reset switches and first stages. The pump's
+mirror arrays are interdigitated with dummies at their ends, and the replica sits beside its cascode. The pictures
+below are made by `make png` from the built GDS.
+
+| Block       | Area (um2) | Picture                      |
+|-------------|------------|------------------------------|
+| cmp_pair    | 976        | `doc/layout/cmp_pair.png`    |
+| phase_gen   | 1,335      | `doc/layout/phase_gen.png`   |
+| charge_pump | 8,069      | `doc/layout/charge_pump.png` |
+
+The pass device, Cc, ladder, test load and start clamp stay schematic, with the estimated wire loads of
+`doc/conventions.rst`.
 
 ## 2. Ports
 
@@ -102,19 +120,22 @@ The step bench also prints the figures below, which no row bounds. They come fro
 
 ## 4. Tools and commands
 
-The project needs `signoff`, the sign-off command installed on the build machine, which runs the benches of
-`signoff/vashi.toml` at every corner and holds each figure to the specification. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It
-also needs ngspice (with `vlnggen` and d_cosim), Verilator, Icarus Verilog and Python 3 with numpy, scipy and
-pytest. The make targets install the Python packages, and `.ci/run` installs the other tools with apt where they
-are missing.
+The project needs `signoff`, the sign-off command installed on the build machine. It runs the benches of each
+configuration in `signoff/` at every corner and holds each figure to the specification, and for the drawn blocks
+it also runs DRC (KLayout and Magic), LVS (netgen) and the capacitance extraction that the benches simulate. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`. The project also needs ngspice (with `vlnggen` and d_cosim), Verilator, Icarus
+Verilog, Python 3 with numpy, scipy and pytest, and a Python with the klayout module for the layout scripts
+(`$PYTHON_EXE` where it is set). The make targets install the Python packages, and `.ci/run` installs the other
+tools with apt or pip where they are missing.
 
-Two commands do all the set-up on a fresh machine:
-
-| Command        | What it does                                                               |
-|----------------|----------------------------------------------------------------------------|
-| `make signoff` | installs the Python packages, builds the controller library, runs `signoff run` on each configuration |
-| `make test`    | installs the Python packages, builds the controller library, runs the pytest suite |
+| Command          | What it does                                                                          |
+|------------------|---------------------------------------------------------------------------------------|
+| `make build`     | builds the controller library and writes `build/gds/CELL.gds` for each drawn block   |
+| `make test`      | installs the Python packages, builds the controller library, runs the pytest suite   |
+| `make signoff`   | runs `signoff run` on each configuration in `signoff/`                               |
+| `make png`       | writes the layout pictures in `doc/layout/` from the built GDS                        |
+| `make crossings` | runs each block's shortest bench at the crossing corners, outside CI                  |
 
 `.ci/run` is what CI runs on a clean clone: it installs the tools, builds everything from source, runs `make test`,
 prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
@@ -124,9 +145,11 @@ prints `signoff/pending` and runs `signoff run` on each configuration in `signof
 | Folder       | Contents                                                                       |
 |--------------|--------------------------------------------------------------------------------|
 | `circuits/`  | one subcircuit a block, and the top `vashi_ldo.spice`                         |
-| `benches/`   | plain ngspice decks, one a group of rows                                      |
+| `benches/`   | plain ngspice decks, one a group of rows, and their shared includes           |
 | `measure/`   | Python post scripts for the waveforms that the benches write                   |
+| `layout/`    | klayout.db scripts of the drawn core and the picture script                   |
 | `rtl/`       | `step_ctrl` and its co-simulation wrapper `step_ctrl_cosim`                   |
-| `signoff/`   | the sign-off configuration, the locked limits and the pending list            |
-| `tests/`     | pytest suite of the measurements, the controller bench and the co-simulation  |
-| `doc/`       | design review, schematic conventions, notes on design failures, results-table script |
+| `signoff/`   | the sign-off configurations, the locked limits and the pending list           |
+| `crossings/` | the configuration of the crossing corners, run outside CI                     |
+| `tests/`     | pytest suite of the measurements, the controller bench and the co-simulation, and the planted faults |
+| `doc/`       | design review, schematic conventions, crossing results, notes on design failures, layout pictures, results-table script |
