@@ -30,7 +30,7 @@ xpass vin vg vout pass_stage
 xload load_on vout vin vss test_load
 
 * start-up hold of the output
-xclamp  en vout pbias vin vss start_clamp
+xclamp  en vout vin vss start_clamp
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
