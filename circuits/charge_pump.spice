@@ -13,8 +13,8 @@ xor_dn     dn start  vss vss vin vin dn_on     sky130_fd_sc_hd__or2_1
 xinv_dn    dn_on     vss vss vin vin dn_off    sky130_fd_sc_hd__inv_1
 
 * start-up latch, cleared by the first fall of dn or the first rise of up
-* Set-reset latches of nor gates, because the kit flip-flops that held this
-* state lost it at falling clock edges in full-circuit runs.
+* Nor set-reset latches, because kit flip-flops lose their state at falling
+* clock edges in full-circuit runs.
 xinv_dnl   dn        vss vss vin vin dn_low    sky130_fd_sc_hd__inv_1
 xarm_q     en_b armed_b vss vss vin vin armed  sky130_fd_sc_hd__nor2_1
 xarm_qb    dn armed     vss vss vin vin armed_b sky130_fd_sc_hd__nor2_1
@@ -24,8 +24,8 @@ xclr_set   armed_d dn_low up vss vss vin vin clear_set sky130_fd_sc_hd__a21o_1
 xclr_q     en_b start    vss vss vin vin seen  sky130_fd_sc_hd__nor2_1
 xclr_qb    clear_set seen vss vss vin vin start sky130_fd_sc_hd__nor2_1
 xinv_st    start     vss vss vin vin start_b   sky130_fd_sc_hd__inv_1
-* 32 fF on each latch node: with the bare cell loads, full-circuit runs at the
-* default tolerances flipped the latch in one time step with no input moving
+* 32 fF on each latch node, because with the bare cell loads a full-circuit
+* run at the default tolerances flips the latch with no input moving
 xch_armed   armed   vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xch_armed_b armed_b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xch_seen    seen    vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -84,8 +84,9 @@ xaz2      az2_b vss vss vin vin az2 sky130_fd_sc_hd__inv_1
 * enable start with the gate far from its level and with pbias still
 * recovering from the enable kick, so their decisions are never used.
 * The count is a two-phase chain of nor set-reset latches: each sets while its
-* phase is high and the latch before it is already set. Kit flip-flops counted
-* here first, and lost their state at falling clock edges in full-circuit runs.
+* phase is high and the latch before it is already set. Kit flip-flops lose
+* their state at falling clock edges in full-circuit runs
+* (doc/failures/valid-window-race.rst).
 xen_b     en vss vss vin vin en_b sky130_fd_sc_hd__inv_1
 
 xcnt1_q   en_b cnt1_b vss vss vin vin cnt1 sky130_fd_sc_hd__nor2_1

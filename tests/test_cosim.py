@@ -70,5 +70,6 @@ def test_two_step_tests(wave):
 def test_release_overshoot_reached_above(wave):
     falls = edges(wave["time"], wave["load_on"], -1)
     trips = edges(wave["time"], wave["above"], +1)
+    assert len(falls) == len(EXPECTED)
     assert all(np.any(np.abs(trips - fall) < 2e-9) for fall in falls)
     assert wave["flag"][-1] < 0.9
