@@ -31,3 +31,8 @@ offset bench (30 mismatch samples a corner) gave a figure for every sample:
      - 2.20 to 4.86
      - 4.86
      - 0.082
+
+The table above is from the schematic pair before its bias capacitors were wired as capacitors. Outside CI, 70
+ss_cold mismatch samples (the 30 of CI and 40 more seeds) were run on the extracted pair of commit 5782001
+(``signoff sim signoff/vashi.toml offset --corner ss_cold --samples 70``). Every sample gave one threshold, from
+1.36 to 2.36 mV (mean plus three sigma 2.45 mV), and the largest residual was 0.25 mV.
