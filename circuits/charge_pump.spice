@@ -67,20 +67,25 @@ xmpkick    kick pbias vin vin  sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xmskick    rep start_b kick vin  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Gain of 10 with a loose ceiling
+* Gain of 10 into a two-unit diode
 * ------------------------------------------------------------------------------
 * The cascode only caps the waste at full load, near 16 uA. It sits well
 * above the pump limits below, so it bends the gain by less than 10%.
 xmn2       lim rep vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
 xmcas      pa nref lim vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xmpa       pa pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa       pa pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xmpa_off   pa en vin vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Down unit, the lesser of the gain branch and 4 uA
+* Down unit, the lesser of half the gain branch and 4 uA
 * ------------------------------------------------------------------------------
 * The excess over the limit is split off in one branch and taken from a
 * second copy, which gives a sharp knee where a series limiter is soft.
+* Each copy is one unit against the two of the diode, so the down current is
+* Ipass/20 below its limit. At ff_hot and 0.5 mA a down packet of Ipass/10
+* (about 50 uA for the 40 ns that a comparator needs to release at small
+* overdrive) overran the whole dead zone and started a limit cycle, while
+* the step recovery runs on the down limit, which is unchanged.
 xmpxd      xdn pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlimd     xdn nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xmexd      xdn xdn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,10 +96,11 @@ xmn3       ndn ndn vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * ------------------------------------------------------------------------------
 * Up unit, the lesser of the gain branch and 3 uA
 * ------------------------------------------------------------------------------
-xmpxu      xup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two units per copy, an up current of Ipass/10
+xmpxu      xup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xmlimu     xup nref vss vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 xmexu      xup xup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpyu      yup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpyu      yup pa vin vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xmsubu     yup xup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnup      yup yup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnmid     mid yup vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

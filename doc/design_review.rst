@@ -140,8 +140,8 @@ row listed in ``signoff/pending`` is not met yet, and its reason is given there.
    * - 14
      - Limit cycle of 29 mV peak-to-peak at ff_hot and 500 uA, which a looser solver tolerance changes to 8.8 mV.
      - serious
-     - Not repaired (``doc/failures/ripple-ff-hot.rst``).
-     - Project row ``ripple_margin`` (at most 20 mV at every load and corner).
+     - The down pump runs at Ipass/20 below its limit, the up pump at Ipass/10 (``doc/failures/ripple-ff-hot.rst``).
+     - Project row ``ripple_margin`` (at most 20 mV at every load and corner); row ``settling``.
    * - 15
      - The first fall of vg couples through Cc into the unpowered output, which reaches -0.19 V at tt and -0.32 V at
        ss_cold.

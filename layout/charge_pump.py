@@ -112,12 +112,22 @@ def rows():
         fet("xmppb_off", 1, 0.15, "vin", "en", "pbias"),
     ]
 
-    # pa diode with its four copies, and the up array round its mid diode
-    mirror = [dummy(2, 0.5)] + interleave([
-        (4, lambda k: fet(["xmpxd", "xmpyd", "xmpxu", "xmpyu"][k], 2, 0.5, "vin", "pa",
-                          ["xdn", "ndn", "xup", "yup"][k])),
-        (1, lambda k: fet("xmpa", 2, 0.5, "vin", "pa", "pa")),
-    ]) + [dummy(2, 0.5), dummy(2, 0.5)] + interleave([
+    # pa diode pair in the middle, its copies mirrored about it
+    pa_array = [
+        ("xmpxu", "xup"),
+        ("xmpyu", "yup"),
+        ("xmpxd", "xdn"),
+        ("xmpa",  "pa"),
+        ("xmpa",  "pa"),
+        ("xmpyd", "ndn"),
+        ("xmpyu", "yup"),
+        ("xmpxu", "xup"),
+    ]
+
+    # pa array, then the up array round its mid diode
+    mirror = [dummy(2, 0.5)] + [
+        fet(name, 2, 0.5, "vin", "pa", drain) for name, drain in pa_array
+    ] + [dummy(2, 0.5), dummy(2, 0.5)] + interleave([
         (UP_COPIES, lambda k: fet("xmup", 2, 0.5, "vin", "mid", "sup")),
         (1, lambda k: fet("xmp1", 2, 0.5, "vin", "mid", "mid")),
     ]) + [dummy(2, 0.5)] + [
