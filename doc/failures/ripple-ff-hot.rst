@@ -12,11 +12,27 @@ n Ut ln(1 + (C_L/Cc) I_pump / I_load) / eta, about 10 mV at this load. The sum e
 
 Whether the cycle starts depends on the state that the output reaches the load in, and so on the integrator. The
 static bench at ff_hot on the extracted core gave 2.4 mV of ripple (0.04 mV at 500 uA) at the default tolerance,
-and 36.9 mV at 500 uA with reltol = 5e-4 (``signoff sim signoff/vashi.toml static --corner ff_hot``, and its deck
-rerun by hand with the tighter tolerance). The ripple rows of CI therefore do not show this cycle, and it stands in
-``signoff/pending``.
+and 36.9 mV at 500 uA with reltol = 5e-4 (``signoff sim signoff/vashi.toml static --corner ff_hot`` on commit
+5782001, and its deck rerun by hand with the tighter tolerance). The step bench on the same core gave 30.9 mV of
+settled peak-to-peak output after the release to 0.5 mA at ff_hot, over the 30 mV of the row ``settling``.
 
-The repair must cut the charge of one event at middle loads: a faster release of the comparators at small
-overdrive, or a pump ratio well under Ipass/10 between about 0.3 and 2 mA, where the down limit does not yet hold
-the current. A lower ratio alone moves the worst load up to the knee of the limit, near 1.2 mA, where the same sum
-is about 21 mV. Neither is built.
+The down pump now runs at Ipass/20 below its limit (one copy of the pa diode against two), while the up pump keeps
+Ipass/10. A down packet at 500 uA is then about half as large, the output comes back to rest inside the dead zone
+after it, and the cycle, which needs an overrun in both directions, cannot close. The step recovery runs on the down
+limit, which is unchanged, and the release recovery on the up pump. With the extracted core of commit 5782001 and
+the two added pa units written into its netlist by hand, the ff_hot runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at ff_hot
+     - reltol 1e-3 (default)
+     - reltol 5e-4
+   * - static bench, worst ripple over the seven loads
+     - 0.21 mV
+     - 0.13 mV
+   * - step bench, settled peak-to-peak output
+     - 4.98 mV
+     - 0.53 mV
+
+The redrawn pump itself is simulated in CI.
