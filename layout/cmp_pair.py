@@ -309,17 +309,7 @@ def place_mirrored(cell, kind, x0):
     master = draw.kit_cell(layout, kind)
     width = draw.cell_width(layout, kind)
     trans = db.DTrans(db.DTrans.M90, db.DVector(x0 + width, 0.0))
-    cell.insert(db.DCellInstArray(master.cell_index(), trans))
-    pins = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) != draw.LAYERS["li1_label"]:
-            continue
-        for shape in master.shapes(index).each():
-            if shape.is_text():
-                point = trans * shape.dtext.trans.disp.to_p()
-                pins.setdefault(shape.text_string, []).append((round(point.x, 3), round(point.y, 3)))
-    return pins
+    return draw.insert_cell(cell, master, trans)
 
 
 def middle_caps(top):

@@ -298,6 +298,12 @@ def place(cell, name, x, y, flip=False):
         trans = db.DTrans(db.DTrans.M0, db.DVector(x, y + ROW_HEIGHT))
     else:
         trans = db.DTrans(db.DVector(x, y))
+    return insert_cell(cell, master, trans)
+
+
+def insert_cell(cell, master, trans):
+    """Insert a placed kit cell and return its pins as {name: [(x, y), ...]}."""
+    layout = cell.layout()
     cell.insert(db.DCellInstArray(master.cell_index(), trans))
     pins = {}
     for index in layout.layer_indexes():

@@ -9,10 +9,10 @@ gate to the output, so a droop on vout is copied onto vg with the ratio eta = Cc
 within the load edge. This AC-coupled high-impedance (ACHZ) gate loop is bang-bang and event-driven. Two
 time-interleaved, auto-zeroed inverter comparators watch each threshold of a 20 mV dead zone around 1.2 V, and a
 current-steering charge pump moves the gate between events. The pump current follows the pass current through a
-replica of the pass device (about Ipass/20 down and Ipass/10 up, limited to 60 uA down and 48 uA up), and a start-up latch gives the
-full down current and a boost of about 40 uA from enable until the output first reaches the dead zone. A start
-clamp holds the output near ground from enable until the pass current passes about 150 uA, so that the first fall
-of vg cannot pull the unpowered output below ground through Cc.
+replica of the pass device (about Ipass/20 down and Ipass/10 up, limited to 60 uA down and 48 uA up), and a
+start-up latch gives the full down current and a boost of about 40 uA from enable until the output first reaches
+the dead zone. A start clamp holds the output near ground from enable until the pass current passes about 150 uA,
+so that the first fall of vg cannot pull the unpowered output below ground through Cc.
 
 ## 1. Block diagram
 
