@@ -163,8 +163,8 @@ row listed in ``signoff/pending`` is not met yet, and its reason is given there.
    * - 18
      - CI took 88 minutes of its 120.
      - serious
-     - Shorter step and test-mode windows.
-     - The wall time of each CI run.
+     - Shorter step and test-mode windows, and the release bench's row ahead of the long enable runs.
+     - The wall time of each CI run (3,289 s on a clean clone of commit 796bf7c).
    * - 19
      - The ff_hot undershoot of 239 mV misses its binding row. The kit pfet's slope at pass-device densities gives a
        gate swing of about 247 mV for any width up to 30 mm.

@@ -33,7 +33,7 @@ def values(folder):
     table = {}
     with open(Path(folder) / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return table
 

@@ -65,28 +65,31 @@ The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin
 
 ## 3. Results
 
-All figures below come from the schematic: no block is drawn or extracted yet, and every block carries the
-estimated wire loads of `doc/conventions.rst`. They were made by the CI run of `.ci/run` on a clean clone of commit
-d5111e9, whose `signoff run` gave SIGNOFF FAIL only because the threshold_error row was not yet listed in
-`signoff/pending`. The table was written by `doc/results_table.py` from that run's `spec/values.csv` and `spec/table.md`,
-whose status it copies. A corner with several runs (enable phases) shows their range. A row marked pending stands
-in `signoff/pending` with its reason, and a row marked stretch gates nothing.
+The figures below were made by one CI run of `.ci/run` on a clean clone of commit 796bf7c, which took 3,289 s
+and gave SIGNOFF PASS for `cmp_pair`, `phase_gen` and `charge_pump` and SIGNOFF OPEN for `vashi`, with every
+failing row listed in `signoff/pending`. In that run the three drawn blocks were simulated from their extracted
+layouts (capacitance only) and the ladder, pass stage, test load and start clamp from their schematics with
+estimated wire loads. signoff marks every row of this mixed netlist "on the schematic". The threshold-error row
+ran its 30 mismatch samples on the extracted pair, and its cells give the mean less and plus three sigma. The table
+was written by `doc/results_table.py` from that run's `spec/values.csv` and `spec/table.md`, whose status it copies.
+A corner with several runs (enable phases) shows their range. A row marked pending stands in `signoff/pending` with
+its reason, and a row marked stretch gates nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| static_low | at least 1.17 V | 1.196 | 1.194 | 1.192 | met on the schematic |
-| static_high | at most 1.23 V | 1.207 | 1.201 | 1.213 | met on the schematic |
-| ripple | at most 30 mV | 0.06505 | 0.6387 | 29.01 | met on the schematic |
-| undershoot | at most 200 mV | 193.6 | 156 | 239.2 | missed on the schematic, pending |
-| recovery | at most 1000 ns | 521.6 | 586.7 | 475.9 | met on the schematic |
-| quiescent | at most 140 uA | 46.74 | not specified | not specified | met on the schematic |
-| threshold_error | -10 to 10 mV | no figure | no figure | no figure | not measured, pending |
-| test_count | -1 to 1 counts | -0.2541 | 0.2972 | -0.5608 | met on the schematic |
+| static_low | at least 1.17 V | 1.195 | 1.195 | 1.196 | met on the schematic |
+| static_high | at most 1.23 V | 1.198 | 1.203 | 1.205 | met on the schematic |
+| ripple | at most 30 mV | 0.5348 | 6.034 | 0.4011 | met on the schematic |
+| undershoot | at most 200 mV | 194.9 | 156.4 | 241.5 | missed on the schematic, pending |
+| recovery | at most 1000 ns | 524.9 | 614.4 | 474.6 | met on the schematic |
+| quiescent | at most 140 uA | 48.05 | not specified | not specified | met on the schematic |
+| threshold_error | -10 to 10 mV | 2.119 to 3.739 | 1.141 to 2.414 | 3.866 to 6.893 | met |
+| test_count | -1 to 1 counts | -0.2258 | 0.001352 | 0.1313 | met on the schematic |
 | coupling | at least 0.85 | 0.9529 | 0.9566 | 0.9482 | met on the schematic |
-| function_typical | at most 30 mV | 9.588 | not specified | not specified | met on the schematic |
-| function | at most 30 mV | 9.588 | 7.776 | 15.18 | met on the schematic |
-| startup | at most 10 us | 3.23 | 4.497 | 2.093 | met on the schematic |
-| settling | at most 30 mV | 0.0193 | 0.2427 | 23.76 | met on the schematic |
+| function_typical | at most 30 mV | 6.399 | not specified | not specified | met on the schematic |
+| function | at most 30 mV | 6.399 | 5.725 | 12.6 | met on the schematic |
+| startup | at most 10 us | 3.583 | 4.95 | 2.354 | met on the schematic |
+| settling | at most 30 mV | 0.0206 | 0.8703 | 18.8 | met on the schematic |
 | model_undershoot | -25 to 25 mV | no bench yet | no bench yet | no bench yet | not measured, pending |
 | logic_bench | at most 0 | no bench yet | not specified | not specified | not measured, pending |
 | logic_checks | at least 1 | no bench yet | not specified | not specified | not measured, pending |
@@ -94,29 +97,40 @@ in `signoff/pending` with its reason, and a row marked stretch gates nothing.
 | flow_route | at most 0 | no bench yet | not specified | not specified | not measured, pending |
 | flow_setup | at least 0 ns | no bench yet | not specified | not specified | not measured, pending |
 | flow_hold | at least 0 ns | no bench yet | not specified | not specified | not measured, pending |
-| undershoot_stretch | at most 120 mV | 193.6 | not specified | not specified | missed on the schematic (stretch) |
-| recovery_stretch | at most 500 ns | 521.6 | not specified | not specified | missed on the schematic (stretch) |
-| hold_pulses | at most 0 | 0 | 0 | 0 | met on the schematic |
-| enable_phase | at most 10 us | 3.228 to 3.23 | 4.497 to 4.499 | 2.093 to 2.095 | met on the schematic |
+| undershoot_stretch | at most 120 mV | 194.9 | not specified | not specified | missed on the schematic (stretch) |
+| recovery_stretch | at most 500 ns | 524.9 | not specified | not specified | missed on the schematic (stretch) |
+| hold_pulses | at most 0 | 0 | 0 | 0 | met |
+| enable_phase | at most 10 us | 3.582 to 3.584 | 4.95 to 4.951 | 2.353 to 2.355 | met on the schematic |
+| ripple_margin | at most 20 mV | 0.5348 | 6.034 | 0.4011 | met on the schematic |
+| startup_floor | at least -0.1 V | -0.03274 | -0.03044 | -0.005773 | met on the schematic |
+| startup_floor_phase | at least -0.1 V | -0.03275 to -0.03273 | -0.03044 to -0.03044 | -0.005855 to -0.005759 | met on the schematic |
+| release_minimum_load | at least 0 mV | -185.2 | -167.5 | -200.4 | missed on the schematic, pending |
+| tap_deviation | at most 2 mV | 10.57 | 8.015 | 13.64 | missed on the schematic, pending |
 
-The threshold_error row has no figure, because one of its 90 mismatch runs (ss_cold, sample 8) gave no single
-threshold (`doc/failures/comparator-alternating.rst`). The other 89 samples of the same run give thresholds of 1.1
-to 5.0 mV, and the mean plus three standard deviations is 3.0 mV at tt, 4.3 mV at ss_cold (29 samples) and 4.6 mV
-at ff_hot. The ripple at ff_hot is 29.0 mV peak to peak at 500 uA, within 1 mV of its limit, while the other loads
-stay under 0.1 mV there.
+Each drawn block's own configuration judges its row on the extracted layout alone in the same run.
 
-The quiescent row is specified at tt alone. Schematic `signoff sim` runs of the same bench at the other corners
-give 34.5 uA at ss_cold and 66.9 uA at ff_hot, with 4.9 and 6.6 uA drawn from vref (5.7 uA at tt).
+| Configuration | Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| `signoff/cmp_pair.toml` | threshold_error (mV) | 2.35 | 1.61 | 6.11 | -10 to 10 |
+| `signoff/phase_gen.toml` | phase_gap (ns) | 5.50 | 7.90 | 4.34 | at least 1 |
+| `signoff/charge_pump.toml` | pump_down (uA) | 55.2 | 43.1 | 68.2 | at least 30 |
 
-The step bench also prints the figures below, which no row bounds. They come from the same CI run.
+The step and release benches of the same run also print the figures below, which no row bounds.
 
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Gate swing dVg, 0.5 to 10 mA | mV | 196.2 | 155.6 | 248.8 |
-| Coupling eta in the step |  | 0.9648 | 0.9582 | 0.9647 |
-| Release recovery, 10 to 0.5 mA | ns | 760.7 | 906.5 | 757.2 |
-| Release overshoot | mV | 184.6 | 150.4 | 225.7 |
-| Margin to VrefH at re-entry | mV | 13.04 | 12.93 | 11.42 |
+| Gate swing dVg, 0.5 to 10 mA | mV | 195.9 | 155.6 | 247.9 |
+| Coupling eta in the step | | 0.955 | 0.957 | 0.953 |
+| Release recovery, 10 to 0.5 mA | ns | 775 | 921 | 769 |
+| Release overshoot, 10 to 0.5 mA | mV | 185.4 | 150.6 | 226.9 |
+| Margin to VrefH at re-entry | mV | 10.4 | 13.3 | 8.1 |
+| Release overshoot, 10 mA to 50 uA | mV | 305.9 | 252.2 | 355.9 |
+| Current from vref (static bench) | uA | 5.64 | 4.82 | 6.54 |
+
+The undershoot at ff_hot misses its limit by 41.5 mV (`doc/failures/pass-gate-swing.rst`). The release to the
+minimum load, the reference-tap deviation and the remaining parts of the specification (the model, the controller's
+bench, reset test and flow, and the datasheet) are open, and `signoff/pending` gives each reason. Each block's
+shortest bench was also run at the crossing corners outside CI (`doc/crossings.rst`).
 
 ## 4. Tools and commands
 
