@@ -19,8 +19,8 @@ release bench and then removed:
      - Output after the boost ends
    * - 1
      - 20 uA above 1.24 V
-     - 3.12 us at tt (debug run of the release deck)
-     - fell through the dead zone to below 1.18 V
+     - 3.12 us at tt (``signoff sim`` of the release bench)
+     - fell through the dead zone to below 1.18 V (schematic debug run of the release deck)
    * - 2
      - 24 uA above 1.25 V
      - 3.00 us at tt, 3.18 us at ff_hot, over 3.5 us at ss_cold (``signoff sim`` of the release bench)

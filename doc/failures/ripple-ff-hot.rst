@@ -13,14 +13,16 @@ n Ut ln(1 + (C_L/Cc) I_pump / I_load) / eta, about 10 mV at this load. The sum e
 Whether the cycle starts depends on the state that the output reaches the load in, and so on the integrator. The
 static bench at ff_hot on the extracted core gave 2.4 mV of ripple (0.04 mV at 500 uA) at the default tolerance,
 and 36.9 mV at 500 uA with reltol = 5e-4 (``signoff sim signoff/vashi.toml static --corner ff_hot`` on commit
-5782001, and its deck rerun by hand with the tighter tolerance). The step bench on the same core gave 30.9 mV of
-settled peak-to-peak output after the release to 0.5 mA at ff_hot, over the 30 mV of the row ``settling``.
+5782001, and its deck rerun by hand with the tighter tolerance). The step bench on the same drawn core (``signoff
+sim`` on commit 50d4330, which changed only the start clamp) gave 30.9 mV of settled peak-to-peak output after the
+release to 0.5 mA at ff_hot, over the 30 mV of the row ``settling``.
 
 The down pump now runs at Ipass/20 below its limit (one copy of the pa diode against two), while the up pump keeps
 Ipass/10. A down packet at 500 uA is then about half as large, the output comes back to rest inside the dead zone
 after it, and the cycle, which needs an overrun in both directions, cannot close. The step recovery runs on the down
-limit, which is unchanged, and the release recovery on the up pump. With the extracted core of commit 5782001 and
-the two added pa units written into its netlist by hand, the ff_hot runs gave:
+limit, which is unchanged, and the release recovery on the up pump. The two added pa units were first written by
+hand into the extracted netlists of those two runs (static from commit 5782001, step from commit 50d4330), and the
+ff_hot decks were rerun at both tolerances:
 
 .. list-table::
    :header-rows: 1
@@ -35,4 +37,6 @@ the two added pa units written into its netlist by hand, the ff_hot runs gave:
      - 4.98 mV
      - 0.53 mV
 
-The redrawn pump itself is simulated in CI.
+The redrawn pump itself is simulated in CI. In the CI run of commit 796bf7c the worst static ripple at ff_hot is
+0.40 mV and the settled peak-to-peak output 18.8 mV, which is the end of the release recovery falling inside the
+window that opens 1 us after the release (the output is flat from 1.2 us on).

@@ -10,6 +10,10 @@ The start clamp (``start_clamp``) now holds vout while en is asserted and vout i
 It is an nfet switch over a current limit of about 150 uA, so it carries the coupled current from vss while vout
 would go negative, and lets the output rise once the pass current passes the limit. A first version mirrored the
 limit from nbias. Its 150 um2 of gate area held nbias back by 0.6 us after enable, after vg had started to fall,
-and vout still reached -0.145 V at tt (a schematic debug run of the release deck). The limit now hangs on a local
-10 uA diode that conducts only while the clamp holds. In schematic ``signoff sim`` runs of the step bench the
-start-up minimum is -38 mV at tt, -48 mV at ss_cold and -20 mV at ff_hot, and start-up takes 3.27, 4.55 and 2.12 us.
+and vout still reached -0.145 V at tt (a schematic debug run of the release deck). A second version hung the limit
+on a local diode fed from pbias. It gave -0.038 V at tt in a schematic debug run, but in the first run of
+``make crossings`` (extracted core, commit 5782001) the output reached -0.102 V at ff_cold and -0.083 V with
+typical transistors, because pbias itself settles only after vg has begun to fall. The limit is now biased from vin
+through a 100 kohm resistor, and its detector pull-up is a long pfet that needs no bias. In the CI run of commit
+796bf7c (extracted core) the start-up minimum is -33 mV at tt, -30 mV at ss_cold and -6 mV at ff_hot, and
+``doc/crossings.rst`` gives the crossing corners.
