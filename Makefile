@@ -47,6 +47,17 @@ $(COSIM)/step_ctrl_cosim.so: $(RTL)
 	mv $(COSIM)/vlnggen/.so $@
 
 # ------------------------------------------------------------------------------
+# Controller through the stock flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+# the flow bench outside sign-off, with its reports in build/flow
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=$(ROOT)/build/flow flow/run.sh
+
+# ------------------------------------------------------------------------------
 # Python packages
 # ------------------------------------------------------------------------------
 
@@ -73,3 +84,20 @@ crossings: deps cosim gds
 
 clean:
 	rm -rf $(COSIM) build/gds
+
+# ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+
+MODEL_PARAMS := model/params/tt/vashi_params.svh
+
+.PHONY: model-params model-records
+
+# typical parameters, fitted by the model bench in a tt run
+model-params: deps gds
+	signoff sim signoff/vashi.toml model --corner tt --out build/signoff/model_params
+	cp build/signoff/model_params/spec/model/tt/vashi_params.svh $(MODEL_PARAMS)
+
+# records too long for CI, run on the model with the typical parameters
+model-records: deps
+	$(PYTHON) model/records.py --params $(MODEL_PARAMS) --out doc/model-records.rst

@@ -29,8 +29,16 @@ release bench and then removed:
 With the boost on, the output falls at 115 to 130 mV/us, so the pass current drops to about half the load. When the
 boost stops, the floating gate can restore that current only after the output has fallen a further
 n Ut ln(2)/eta, and the dn pump of a few microamps at this load is too weak to stop it, so the output ends well
-below the dead zone. Any switched boost that is fast enough to return within 3 us leaves this shortfall. The
-repair needs an up current that tapers as the output nears the dead zone (a transconductance from vout, which is
+below the dead zone. Any switched boost that is fast enough to return within 3 us leaves this shortfall. 
+
+A third attempt doubled the up gain branch (``xmpxu`` and ``xmpyu`` of four copies), so that the up current is
+about Ipass/5 below its limit. It was run in a copy of commit 824b7d2 by ``signoff sim`` of the release bench at tt
+with ``--schematic``, beside the unchanged circuit run the same way. The output fell at about 59 mV/us instead of
+30, and 3 us after the release it was still 132.6 mV above VrefH, against 189.9 mV for the unchanged circuit. The
+attempt was not kept. A larger ratio was not simulated, because near re-entry the up current must stay well under
+the bound given above.
+
+The repair needs an up current that tapers as the output nears the dead zone (a transconductance from vout, which is
 a feedback path that needs its own stability analysis), and is not built. The release bench prints the overshoot,
 the margin to VrefH 3 us after the release, and the return time where the run holds it, and the project row
 ``release_minimum_load`` stands in ``signoff/pending``.

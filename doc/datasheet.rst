@@ -1,0 +1,402 @@
+======================================
+VASHI 1.2 V charge-pump LDO for SKY130
+======================================
+
+1. Design
+=========
+
+VASHI is a hard-macro low-dropout regulator that holds 1.20 V from a 1.62 to 1.98 V rail at loads of 50 uA to
+10 mA over -40 to 125 C, with 200 pF at its output. It supplies the retimer and DSP domain of an optical-link
+transceiver, and a production tester checks it through a test mode that applies an on-chip load step and reads
+back a settling count.
+
+The pass device is a pfet_01v8, 7.5 mm wide at L = 0.18 um, whose gate (vg) is a high-impedance node. A
+cap_mim_m3_1 capacitor Cc of 151 pF couples the gate to the output, so a droop on vout is copied onto vg with the
+ratio eta = Cc/(Cc+Cg) and the pass current rises within the load edge. Two pairs of auto-zeroed inverter
+comparators watch the thresholds VrefH (1.21 V) and VrefL (1.19 V) of a 20 mV dead zone. Within each pair the two
+comparators are interleaved on the clock, so one decided comparator is always live. A current-steering charge pump
+moves the gate between comparator events. Its current follows the pass current through a replica of the pass
+device (about Ipass/20 down and Ipass/10 up, limited to about 60 uA down and 48 uA up), so that each event stays
+inside the dead zone at every load. A start-up latch gives the full down current from enable until the output
+first reaches the dead zone, and a start clamp holds the output near ground until the pass current is established.
+The loop is bang-bang, so its stability is shown by settling in transient rather than by a loop-gain run.
+
+.. code-block:: text
+
+                     vin ──────────────────────────────────────┬───────────────────────┐
+                                                               │                       │
+     vref ─► ref_ladder ─► vref_hi ─► cmp_pair (hi) ─► above ──┐                       │
+      1.25 V (res_high_po) vref_lo ─► cmp_pair (lo) ─► below ──┤                       │
+                              ▲                                ▼                       ▼
+     clk ──► phase_gen ─► az1 az2 live1 live2           charge_pump ──► vg ──► pass_stage ──► vout ─┬─ 200 pF, load
+     en  ──► phase_gen, cmp_pair, charge_pump           (mirror bias,          (pfet + Cc)          │
+                                                         replica, latch)                            │
+     en ──────────────────────────────────────────────────────────────────► start_clamp ───────────┤
+     step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
+
+The core (``cmp_pair``, ``phase_gen`` and ``charge_pump``) is drawn and extracted. The ladder, pass stage, test
+load and start clamp are schematic blocks with estimated wire loads.
+
+2. Ports
+========
+
+The macro ``vashi_ldo`` has the ports below. Logic ports swing from vss to vin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - vin
+     - supply
+     - 1.62 to 1.98 V input rail
+   * - vss
+     - ground
+     - ground
+   * - vout
+     - output
+     - 1.20 V, 200 pF off-macro, 50 uA to 10 mA
+   * - vref
+     - input
+     - 1.25 V bench reference, 4.8 to 6.5 uA drawn (static bench)
+   * - clk
+     - input
+     - 10 MHz clock for the phases and the controller
+   * - en
+     - input
+     - enable, active high
+   * - load_on
+     - input
+     - test-load switch, driven by ``step_ctrl``
+   * - above
+     - output
+     - vout above VrefH, to ``step_ctrl``
+   * - below
+     - output
+     - vout below VrefL, to ``step_ctrl``
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds for the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Unit
+   * - Input rail vin
+     - 1.62 to 1.98
+     - V
+   * - Load current
+     - 0.05 to 10
+     - mA
+   * - Output capacitor
+     - 200
+     - pF
+   * - Junction temperature
+     - -40 to 125
+     - C
+   * - Clock clk
+     - 10
+     - MHz
+   * - Reference vref
+     - 1.25, through 100 ohm
+     - V
+
+4. Electrical characteristics
+=============================
+
+The sign-off runs each row at the three corners below. The mismatch rows also run 30 samples with fixed seeds at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - vin (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+     - low
+
+The table below gives every row of the specification and of the project, with its limit and its figure at each
+corner. The last column names the netlist and the run. "Extracted core" means the whole circuit with the three
+drawn blocks from their extracted layouts (capacitance only) and the other blocks from their schematics. Note that
+signoff marks these mixed runs "on the schematic" in its own table. "Extracted layout" means the drawn blocks alone.
+A threshold-error cell gives the mean less and plus three sigma over the 30 samples, and a cell with several runs
+(enable phases) gives their range. A row marked unmet stands in ``signoff/pending``, and a stretch row gates
+nothing.
+
+.. include:: datasheet/characteristics.rst
+
+Each drawn block is also judged alone on its extracted layout in its own configuration. The table below gives
+those rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 12 12 12 24
+
+   * - Block and row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source and run
+   * - cmp_pair threshold error
+     - -10 to 10 mV
+     - 2.35
+     - 1.61
+     - 6.11
+     - extracted layout, CI run of 796bf7c
+   * - phase_gen phase gap
+     - at least 1 ns
+     - 5.50
+     - 7.90
+     - 4.34
+     - extracted layout, CI run of 796bf7c
+   * - charge_pump down current
+     - at least 30 uA
+     - 55.2
+     - 43.1
+     - 68.2
+     - extracted layout, CI run of 796bf7c
+
+The step and release benches also print the figures below, which no row bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source and run
+   * - Gate swing dVg, 0.5 to 10 mA (mV)
+     - 195.9
+     - 155.6
+     - 247.9
+     - extracted core, CI run of 796bf7c
+   * - Coupling eta in the step
+     - 0.955
+     - 0.957
+     - 0.953
+     - extracted core, CI run of 796bf7c
+   * - Release recovery, 10 to 0.5 mA (ns)
+     - 775
+     - 921
+     - 769
+     - extracted core, CI run of 796bf7c
+   * - Release overshoot, 10 to 0.5 mA (mV)
+     - 185.4
+     - 150.6
+     - 226.9
+     - extracted core, CI run of 796bf7c
+   * - Release overshoot, 10 mA to 50 uA (mV)
+     - 305.9
+     - 252.2
+     - 355.9
+     - extracted core, CI run of 796bf7c
+   * - Current from vref (uA)
+     - 5.64
+     - 4.82
+     - 6.54
+     - extracted core, CI run of 796bf7c
+
+5. Test mode
+============
+
+The controller ``step_ctrl`` (``rtl/step_ctrl.sv``) runs the tester's step test. When ``start`` is asserted it
+raises ``load_on`` at the next clk edge, which switches the 9.5 mA test load onto the output, and it counts clk
+periods until the output re-enters the dead zone, seen as ``below`` falling after it rose. ``below`` passes a
+two-flop synchroniser, and the count starts two periods late, so the count is the number of whole clock periods
+from the edge of ``load_on`` to the fall of ``below``. The flag stays armed for a hold of eight periods after
+re-entry, which covers the pump's overrun, and then ``load_on`` falls. ``done`` rises one period later, when the
+flag is through its synchroniser. ``above`` sets the flag asynchronously while a
+test is armed, so a trip of the upper comparator shorter than a clock period is still caught. The flag is frozen
+one period before ``load_on`` falls, so the overshoot of the release never sets it. The count saturates at 255
+with ``overflow``.
+
+The controller has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 10 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - starts a test, and restarts one that is running
+   * - above
+     - input
+     - upper comparator of the macro
+   * - below
+     - input
+     - lower comparator of the macro
+   * - load_on
+     - output
+     - test-load switch of the macro
+   * - count[7:0]
+     - output
+     - whole clock periods from load_on's edge to re-entry into the dead zone
+   * - overflow
+     - output
+     - the count reached 255 without re-entry
+   * - flag
+     - output
+     - the upper comparator tripped during the test
+   * - done
+     - output
+     - count, overflow and flag are final
+
+A count of N means that the output was back above VrefL between N and N + 1 clock periods after the load edge.
+The testmode bench of the CI run of 796bf7c read 5, 6 and 5 at tt, ss_cold and ff_hot, with the flag clear. The
+row ``test_count`` compares the count with the recovery measured on the transistors in the same run.
+
+6. Typical curves
+=================
+
+All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the
+characteristics table above. The load step, start-up, static output and threshold curves come from the CI run of
+796bf7c on the extracted core, and the model curve from the run named in its caption.
+
+.. figure:: datasheet/load_step.png
+
+   Output after a 0.5 to 10 mA load step and its release, 10 ns edges, at the three corners. The grey band is the
+   dead zone.
+
+.. figure:: datasheet/startup.png
+
+   Start-up from enable at 0.5 us with a 0.5 mA load, at the three corners.
+
+.. figure:: datasheet/static_output.png
+
+   Mean static output against load, averaged over 3 us at each load, at the three corners.
+
+.. figure:: datasheet/thresholds.png
+
+   Threshold error of comparators a and b of the upper pair after auto-zero, for each of the 30 mismatch samples at
+   each corner, on the extracted pair with the extracted phase generator.
+
+.. figure:: datasheet/model.png
+
+   MODEL_CAPTION
+
+.. figure:: layout/cmp_pair.png
+
+   Drawn comparator pair, 976 um2. The two comparators are mirrored about a common axis.
+
+.. figure:: layout/phase_gen.png
+
+   Drawn phase generator, 1,335 um2.
+
+.. figure:: layout/charge_pump.png
+
+   Drawn charge pump, 8,069 um2, with its mirror arrays interdigitated between dummies.
+
+7. Behavioural model
+====================
+
+MODEL_SECTION
+
+8. Limits not met
+=================
+
+Three rows are unmet. Each stands in ``signoff/pending`` with its reason.
+
+**Undershoot at ff_hot.** The undershoot for the 0.5 to 10 mA step is 241.5 mV at ff_hot against 200 mV (194.9 mV
+at tt and 156.4 mV at ss_cold). With the gate floating, the undershoot is close to dVg/(eta + s), where dVg is the
+gate swing from 0.5 to 10 mA and s the drain-voltage term of the pass device. The kit's pfet_01v8 swings 160 to
+200 mV per decade at the current densities of a pass device at 125 C, so dVg is about 247 mV nearly independent of
+the width, and 200 mV would need eta of about 1.16, which no coupling capacitor gives. Three sizings of the pass
+device and Cc were simulated, with the ff_hot undershoot below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Pass device and Cc
+     - Undershoot tt / ss_cold / ff_hot (mV)
+     - Pump charge at 60 uA (ns)
+   * - L = 0.18 um, 15 mm, 151 pF
+     - 200.7 / 157.1 / 251.7
+     - 609
+   * - L = 0.18 um, 7.5 mm, 151 pF (built)
+     - 194.9 / 154.4 / 246.8
+     - 595
+   * - L = 0.3 um, 20 mm, 303 pF
+     - 196.1 / 158.0 / 225.8
+     - 1038
+
+These were pass-stage runs outside CI (schematic, gate floating from its 0.5 mA operating point). The lever left is
+an extra gate charge of about 7 pC within the first 20 ns of the droop, which changes the architecture.
+
+**Release to the minimum load.** After a release from 10 mA to 50 uA the output is still 168 to 200 mV above
+VrefH 3 us later (release bench, CI run of 796bf7c), because with the pass device carrying only the load the output
+can only fall at about I_up/Cc. Two switched boosts of the up current were simulated and removed, because the
+output then fell through the dead zone. A tapered up current is needed.
+
+**Reference tap deviation.** The taps move by 8.0 to 13.6 mV through the step and release against the project's
+2 mV, because the comparators' input capacitors draw about 1 uA from each tap while the output is far off, through
+the ladder's 17 kohm. The thresholds move with them, which the step's figures above already contain.
+
+Two budgets of the plan are also exceeded by the extracted phase generator: its auto-zero pulse is 14.1 to
+26.4 ns against 15 to 20 ns, and it draws 13.2 uA at ff_hot against 8 uA. The hold bench runs without mismatch
+samples.
+
+9. Estimates
+============
+
+ngspice has no periodic noise analysis, so the noise of this clocked loop is not simulated. The figures below are
+estimates from ``.noise`` runs of the noise bench (``benches/noise.sp``, ``signoff sim`` outside CI at the three
+corners, schematic), integrated from 10 Hz to 100 kHz. They are the noise that the ladder lays on the upper
+threshold and the noise that the pass stage adds at 0.5 mA while its gate floats. Both are far below the 20 mV dead
+zone, so the output's spectrum is set by the loop's own pump events.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Estimate (uV rms, 10 Hz to 100 kHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Upper threshold tap
+     - 5.6
+     - 5.1
+     - 6.3
+   * - Pass stage output, gate floating, 0.5 mA
+     - 0.84
+     - 0.73
+     - 0.91
+
+At 10 mA the pump runs at its limits and adds about 100 uA of ground current, which no row bounds and which was not
+simulated as a separate figure.
