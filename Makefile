@@ -101,3 +101,18 @@ model-params: deps gds
 # records too long for CI, run on the model with the typical parameters
 model-records: deps
 	$(PYTHON) model/records.py --params $(MODEL_PARAMS) --out doc/model-records.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+.PHONY: datasheet
+
+# table and curves from the sign-off's run folders; RUN and MODEL_RUN name them
+RUN        ?= build/signoff/vashi
+MODEL_RUN  ?= $(RUN)
+RUN_LABEL  ?= the sign-off run in $(RUN)
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet.py $(RUN) --model $(MODEL_RUN) --label "$(RUN_LABEL)" \
+	    --model-label "$(or $(MODEL_LABEL),$(RUN_LABEL))"

@@ -308,7 +308,8 @@ characteristics table above. The load step, start-up, static output and threshol
 
 .. figure:: datasheet/model.png
 
-   MODEL_CAPTION
+   Output after the 0.5 to 10 mA step from the model bench at each corner, transistors (solid, extracted core) and
+   the real-number model fitted at the same corner (dashed).
 
 .. figure:: layout/cmp_pair.png
 
@@ -325,7 +326,24 @@ characteristics table above. The load step, start-up, static output and threshol
 7. Behavioural model
 ====================
 
-MODEL_SECTION
+The real-number model ``model/vashi_model.sv`` runs in Icarus Verilog beside the controller, with a fixed step of
+0.1 ns. The pass current is an EKV curve fitted to DC runs of the pass stage at five drain voltages. The output and
+the floating gate are integrated by charge balance over C_L, Cc and Cg. The comparators switch at the fitted trip
+points after their decision delays, and each is masked for its own phase. The pump's currents follow the replica
+through fitted ratios, limits and floors, and the test load has its fitted current and edge.
+
+The model bench (``model/bench.py``) fits these parameters at each corner from short runs of the blocks, with the
+drawn blocks from their extracted layouts, and then runs the model's step and its own transistor step of the whole
+circuit. The figures below come from that bench. The row ``model_undershoot`` bounds the model's undershoot less the
+transistors' within 25 mV at every corner. The typical parameters used by the controller's bench are committed in
+``model/params/tt/vashi_params.svh`` and are written by ``make model-params``.
+
+.. include:: datasheet/model.rst
+
+The model's recovery is 7 to 42 ns longer than the transistors'. It rests a few millivolts lower before the step,
+and it has no tap kick (section 8), which in the transistors pulls vref_lo down during the recovery. The records
+that are too long for CI (ripple over 40 us at each static load, a spectrum at 50 uA and a slow supply sweep) were
+run on the model with the typical parameters and are in ``doc/model-records.rst``.
 
 8. Limits not met
 =================
