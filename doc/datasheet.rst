@@ -140,7 +140,9 @@ each corner.
      - low
 
 The table below gives every row of the specification and of the project, with its limit and its figure at each
-corner. The last column names the netlist and the run. "Extracted core" means the whole circuit with the three
+corner. The last column names the netlist and the run. The CI run of 5914b3c is one run of ``.ci/run`` on a clean
+clone of that commit, which took 2,936 s and gave SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for the
+whole macro, with every failing row listed in ``signoff/pending``. "Extracted core" means the whole circuit with the three
 drawn blocks from their extracted layouts (capacitance only) and the other blocks from their schematics. Note that
 signoff marks these mixed runs "on the schematic" in its own table. "Extracted layout" means the drawn blocks alone.
 A threshold-error cell gives the mean less and plus three sigma over the 30 samples, and a cell with several runs
@@ -152,76 +154,11 @@ nothing.
 Each drawn block is also judged alone on its extracted layout in its own configuration. The table below gives
 those rows.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 18 12 12 12 24
+.. include:: datasheet/blocks.rst
 
-   * - Block and row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Source and run
-   * - cmp_pair threshold error
-     - -10 to 10 mV
-     - 2.35
-     - 1.61
-     - 6.11
-     - extracted layout, CI run of 796bf7c
-   * - phase_gen phase gap
-     - at least 1 ns
-     - 5.50
-     - 7.90
-     - 4.34
-     - extracted layout, CI run of 796bf7c
-   * - charge_pump down current
-     - at least 30 uA
-     - 55.2
-     - 43.1
-     - 68.2
-     - extracted layout, CI run of 796bf7c
+The step, release and static benches also print the figures below, which no row bounds.
 
-The step and release benches also print the figures below, which no row bounds.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 12 12 24
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - Source and run
-   * - Gate swing dVg, 0.5 to 10 mA (mV)
-     - 195.9
-     - 155.6
-     - 247.9
-     - extracted core, CI run of 796bf7c
-   * - Coupling eta in the step
-     - 0.955
-     - 0.957
-     - 0.953
-     - extracted core, CI run of 796bf7c
-   * - Release recovery, 10 to 0.5 mA (ns)
-     - 775
-     - 921
-     - 769
-     - extracted core, CI run of 796bf7c
-   * - Release overshoot, 10 to 0.5 mA (mV)
-     - 185.4
-     - 150.6
-     - 226.9
-     - extracted core, CI run of 796bf7c
-   * - Release overshoot, 10 mA to 50 uA (mV)
-     - 305.9
-     - 252.2
-     - 355.9
-     - extracted core, CI run of 796bf7c
-   * - Current from vref (uA)
-     - 5.64
-     - 4.82
-     - 6.54
-     - extracted core, CI run of 796bf7c
+.. include:: datasheet/figures.rst
 
 5. Test mode
 ============
@@ -278,15 +215,15 @@ The controller has the ports below.
      - count, overflow and flag are final
 
 A count of N means that the output was back above VrefL between N and N + 1 clock periods after the load edge.
-The testmode bench of the CI run of 796bf7c read 5, 6 and 5 at tt, ss_cold and ff_hot, with the flag clear. The
+The testmode bench of the CI run of 5914b3c read 5, 6 and 5 at tt, ss_cold and ff_hot, with the flag clear. The
 row ``test_count`` compares the count with the recovery measured on the transistors in the same run.
 
 6. Typical curves
 =================
 
-All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the
-characteristics table above. The load step, start-up, static output and threshold curves come from the CI run of
-796bf7c on the extracted core, and the model curve from the run named in its caption.
+All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the tables
+of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c, on the extracted core
+and, for the model, on the model fitted at each corner.
 
 .. figure:: datasheet/load_step.png
 
@@ -378,7 +315,7 @@ These were pass-stage runs outside CI (schematic, gate floating from its 0.5 mA 
 an extra gate charge of about 7 pC within the first 20 ns of the droop, which changes the architecture.
 
 **Release to the minimum load.** After a release from 10 mA to 50 uA the output is still 168 to 200 mV above
-VrefH 3 us later (release bench, CI run of 796bf7c), because with the pass device carrying only the load the output
+VrefH 3 us later (release bench, CI run of 5914b3c), because with the pass device carrying only the load the output
 can only fall at about I_up/Cc. Two switched boosts of the up current were simulated and removed, because the
 output then fell through the dead zone. A tapered up current is needed.
 
@@ -394,8 +331,8 @@ samples.
 ============
 
 ngspice has no periodic noise analysis, so the noise of this clocked loop is not simulated. The figures below are
-estimates from ``.noise`` runs of the noise bench (``benches/noise.sp``, ``signoff sim`` outside CI at the three
-corners, schematic), integrated from 10 Hz to 100 kHz. They are the noise that the ladder lays on the upper
+estimates from ``.noise`` runs of the noise bench (``benches/noise.sp``, ``signoff sim`` of commit 0a3132b at the
+three corners outside CI, schematic), integrated from 10 Hz to 100 kHz. They are the noise that the ladder lays on the upper
 threshold and the noise that the pass stage adds at 0.5 mA while its gate floats. Both are far below the 20 mV dead
 zone, so the output's spectrum is set by the loop's own pump events.
 

@@ -4,7 +4,7 @@ VASHI design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked
 concrete cases by hand and reported faults that they could show. The plan was fixed for each, and the table below
-names the bench figure or test that now covers it. Figures are in the README's table of results.
+names the bench figure or test that now covers it. Figures are in the datasheet's tables.
 
 1. Findings on the plan
 =======================
