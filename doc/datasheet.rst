@@ -60,7 +60,7 @@ The macro ``vashi_ldo`` has the ports below. Logic ports swing from vss to vin.
      - 1.20 V, 200 pF off-macro, 50 uA to 10 mA
    * - vref
      - input
-     - 1.25 V bench reference, 4.8 to 6.5 uA drawn (static bench)
+     - 1.25 V bench reference, current in section 4
    * - clk
      - input
      - 10 MHz clock for the phases and the controller
@@ -111,8 +111,8 @@ Every figure in this datasheet holds for the conditions below.
 4. Electrical characteristics
 =============================
 
-The sign-off runs each row at the three corners below. The mismatch rows also run 30 samples with fixed seeds at
-each corner.
+The sign-off runs each row at the three corners below. The threshold-error row also runs 30 mismatch samples with
+fixed seeds at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +277,11 @@ transistors' within 25 mV at every corner. The typical parameters used by the co
 
 .. include:: datasheet/model.rst
 
-The model's recovery is 7 to 42 ns longer than the transistors'. It rests a few millivolts lower before the step,
-and it has no tap kick (section 8), which in the transistors pulls vref_lo down during the recovery. The records
-that are too long for CI (ripple over 40 us at each static load, a spectrum at 50 uA and a slow supply sweep) were
-run on the model with the typical parameters and are in ``doc/model-records.rst``.
+The model's recovery is 7 to 42 ns longer than the transistors'. In the CI run of 5914b3c at tt the model rested
+7.6 mV lower before the step, and it has no tap kick (section 8), which in the transistors pulled vref_lo down by
+9.8 mV during the recovery. The records that are too long for CI (ripple over 40 us at each static load, a
+spectrum at 50 uA and a slow supply sweep) were run on the model with the committed typical parameters, which
+equal the tt fit of that CI run, and are in ``doc/model-records.rst``.
 
 8. Limits not met
 =================
@@ -323,9 +324,9 @@ output then fell through the dead zone. A tapered up current is needed.
 2 mV, because the comparators' input capacitors draw about 1 uA from each tap while the output is far off, through
 the ladder's 17 kohm. The thresholds move with them, which the step's figures above already contain.
 
-Two budgets of the plan are also exceeded by the extracted phase generator: its auto-zero pulse is 14.1 to
-26.4 ns against 15 to 20 ns, and it draws 13.2 uA at ff_hot against 8 uA. The hold bench runs without mismatch
-samples.
+Two budgets of the plan are also exceeded by the extracted phase generator in the phases bench of the CI run of
+5914b3c: its auto-zero pulse is 14.0 to 26.4 ns against 15 to 20 ns, and it draws 13.2 uA at ff_hot against
+8 uA. The hold bench runs without mismatch samples.
 
 9. Estimates
 ============
