@@ -39,7 +39,8 @@ rup      up_src up 50
 * ------------------------------------------------------------------------------
 * Pump on a held gate
 * ------------------------------------------------------------------------------
-xpump    up dn en vref vg nbias pbias vin 0 charge_pump
+xpump    up dn en vref vg nbias pbias start vin 0 charge_pump
+cw_start start  0       20f
 vgate    vg_src 0       {vg_load}
 rgate    vg_src vg      10
 

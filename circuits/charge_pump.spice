@@ -2,7 +2,7 @@
 * charge_pump.spice  replica-scaled current-steering gate pump
 * ==============================================================================
 
-.subckt charge_pump up dn en vref vg nbias pbias vin vss
+.subckt charge_pump up dn en vref vg nbias pbias start vin vss
 
 * ------------------------------------------------------------------------------
 * Enable and logic

@@ -25,7 +25,7 @@ xcmp_lo vout vref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en
 * Gate loop and load
 * ------------------------------------------------------------------------------
 
-xpump above below en vref vg nbias pbias vin vss charge_pump
+xpump above below en vref vg nbias pbias start vin vss charge_pump
 xpass vin vg vout pass_stage
 xload load_on vout vin vss test_load
 
@@ -51,6 +51,7 @@ cw_below   below   vss 20f
 cw_en      en      vss 20f
 cw_load_on load_on vss 20f
 cw_vref    vref    vss 20f
+cw_start   start   vss 20f
 cw_clk     clk     vss 20f
 
 * vg crosses the pass array; half its route lies outside the vout plates

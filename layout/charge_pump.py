@@ -116,10 +116,10 @@ def rows():
     pa_array = [
         ("xmpxu", "xup"),
         ("xmpyu", "yup"),
+        ("xmpa",  "pa"),
         ("xmpxd", "xdn"),
-        ("xmpa",  "pa"),
-        ("xmpa",  "pa"),
         ("xmpyd", "ndn"),
+        ("xmpa",  "pa"),
         ("xmpyu", "yup"),
         ("xmpxu", "xup"),
     ]
@@ -186,7 +186,7 @@ LOW_NETS = {"up", "up_b", "dn_on", "dn_off", "start_b", "en"}
 # latch nodes that carry a 32 fF MIM each
 LATCH_CAPS = ["armed", "armed_b", "seen", "start"]
 
-PORTS = ["up", "dn", "en", "vref", "vg", "nbias", "pbias", "vin", "vss"]
+PORTS = ["up", "dn", "en", "vref", "vg", "nbias", "pbias", "start", "vin", "vss"]
 
 
 # ------------------------------------------------------------------------------

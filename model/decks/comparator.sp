@@ -16,7 +16,7 @@ xcmp_hi  in vref_hi live1 live2 az1 az1_b az2 az2_b nbias pbias en above hi_belo
 xcmp_lo  in vref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en lo_above below vin 0 cmp_pair
 
 * pump for the comparator bias, gate held at its full-load level
-xpump    above below en vref vg nbias pbias vin 0 charge_pump
+xpump    above below en vref vg nbias pbias start vin 0 charge_pump
 vgate    vg 0 {vdd - 0.85}
 
 * wire loads as in the top level

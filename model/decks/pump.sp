@@ -26,7 +26,7 @@ rup      up_src up 50
 * Pump on the held gate
 * ------------------------------------------------------------------------------
 
-xpump    up dn en vref vg nbias pbias vin 0 charge_pump
+xpump    up dn en vref vg nbias pbias start vin 0 charge_pump
 rgate    vg_src vg 10
 
 * both comparator pairs idle on the pump's bias, with their outputs unused
