@@ -3,6 +3,9 @@
 * ==============================================================================
 
 .include sources.inc
+
+* KLU for the full-circuit decks, a third less CPU at the same figures
+.option klu
 .include ../circuits/vashi_ldo.spice
 
 * en rises at ten through 50 ohm
