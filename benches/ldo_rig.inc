@@ -4,7 +4,7 @@
 
 .include sources.inc
 
-* KLU for the full-circuit decks, a third less CPU at the same figures
+* KLU in the full-circuit decks, about a third less CPU
 .option klu
 .include ../circuits/vashi_ldo.spice
 
