@@ -52,7 +52,7 @@ def column_name(header):
     return name
 
 
-def read_table(path, columns, min_rows=20):
+def read_table(path, columns, min_rows=20, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -76,14 +76,21 @@ def read_table(path, columns, min_rows=20):
                                f"header has {len(header)}")
     try:
         values = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path}: non-numeric data ({error})") from None
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{path}: NaN or infinite values")
+    except ValueError:
+        for number, row in enumerate(rows, start=2):
+            try:
+                [float(field) for field in row]
+            except ValueError:
+                raise MeasureError(f"{path}: line {number} is not numeric: "
+                                   f"{' '.join(row)!r}") from None
+    finite = np.isfinite(values).all(axis=1)
+    if not finite.all():
+        number = int(np.argmin(finite)) + 2
+        raise MeasureError(f"{path}: line {number} holds NaN or infinite values")
 
     table = {name: values[:, header.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) < 0):
-        raise MeasureError(f"{path}: time is not monotonic")
+    if np.any(np.diff(table[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} is not monotonic")
     return table
 
 

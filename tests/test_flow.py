@@ -47,6 +47,13 @@ def test_garbled_timing_log_fails(tmp_path):
     assert failed(run(reports(tmp_path, fast="flow_timing_garbled.log")))
 
 
+def test_bad_slack_value_is_named(tmp_path):
+    result = run(reports(tmp_path, fast="flow_timing_bad_value.log"))
+    assert failed(result)
+    assert "no single hold_slack in" in result.stderr
+    assert "timing_fast.log" in result.stderr
+
+
 def test_truncated_drc_report_fails(tmp_path):
     folder = reports(tmp_path)
     report = folder / "orfs" / "reports" / BASE / "5_route_drc.rpt"

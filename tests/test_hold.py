@@ -95,3 +95,9 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("case", ["hold_garbled.dat", "hold_no_levels.dat"])
 def test_garbled_input_fails(case):
     assert run(CASES / case).returncode != 0
+
+
+def test_bad_row_is_named():
+    result = run(CASES / "hold_bad_row.dat")
+    assert result.returncode != 0
+    assert "line 101 is not numeric" in result.stderr

@@ -57,6 +57,15 @@ def test_bad_output_is_refused(bench, case):
         logic.judge(bench, text(case))
 
 
+@pytest.mark.parametrize("bench, case, line", [
+    ("step_ctrl_bench", "logic_bench_garbled.log", "failures = 0x"),
+    ("reset_bench", "logic_reset_garbled.log", "reset_unknowns ="),
+])
+def test_garbled_line_is_named(bench, case, line):
+    with pytest.raises(MeasureError, match=f"garbled figure line '{line}'"):
+        logic.judge(bench, text(case))
+
+
 # ------------------------------------------------------------------------------
 # Whole script with stand-in simulators
 # ------------------------------------------------------------------------------

@@ -102,3 +102,9 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("case", ["offset_garbled.dat", "offset_no_outb.dat"])
 def test_garbled_input_fails(case):
     assert run(CASES / case).returncode != 0
+
+
+def test_short_row_is_named():
+    result = run(CASES / "offset_bad_row.dat")
+    assert result.returncode != 0
+    assert "line 121 has 12 fields, header has 13" in result.stderr

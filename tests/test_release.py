@@ -50,6 +50,12 @@ def test_garbled_input_fails():
     assert failed(run_measure("release.py", CASES / "offset_garbled.dat"))
 
 
+def test_nan_row_is_named():
+    result = run_measure("release.py", CASES / "release_bad_row.dat")
+    assert failed(result)
+    assert "line 151 holds NaN" in result.stderr
+
+
 def test_release_without_fall_fails(tmp_path):
     waveform = release_waveform()
     waveform["iload"] = np.full_like(waveform["time"], 10e-3)

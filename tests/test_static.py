@@ -117,7 +117,9 @@ def test_garbled_rows(tmp_path):
     lines = path.read_text().splitlines()
     lines[2000] = "garbled"
     path.write_text("\n".join(lines) + "\n")
-    assert failed(run_measure("static.py", path))
+    result = run_measure("static.py", path)
+    assert failed(result)
+    assert "line 2001 has 1 fields" in result.stderr
 
 
 def test_nan(tmp_path):

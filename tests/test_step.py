@@ -160,7 +160,9 @@ def test_garbled_row(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert failed(run_measure("step.py", path))
+    result = run_measure("step.py", path)
+    assert failed(result)
+    assert "line 101 is not numeric" in result.stderr
 
 
 def test_truncated_row(tmp_path):

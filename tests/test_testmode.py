@@ -115,4 +115,6 @@ def test_garbled_rows(tmp_path):
     lines[500] = lines[500] + " 1.0"
     lines[501] = "nan " * 16
     path.write_text("\n".join(lines) + "\n")
-    assert failed(run_measure("testmode.py", path))
+    result = run_measure("testmode.py", path)
+    assert failed(result)
+    assert "line 501 has" in result.stderr
