@@ -31,17 +31,18 @@ VOUT_NOMINAL  = 1.2
 PASS_DROPS    = [0.3, 0.45, 0.6, 0.8, 1.0]
 
 # pump staircase, currents of the pass device at each held gate level
-PUMP_TARGETS  = [0.01e-3, 0.03e-3, 0.06e-3, 0.1e-3, 0.2e-3, 0.35e-3, 0.5e-3, 0.75e-3,
-                 1e-3, 1.5e-3, 3e-3, 10e-3]
+PUMP_TARGETS  = [0.01e-3, 0.02e-3, 0.03e-3, 0.05e-3, 0.075e-3, 0.1e-3, 0.15e-3, 0.2e-3,
+                 0.35e-3, 0.5e-3, 0.75e-3, 1e-3, 1.5e-3, 3e-3, 10e-3]
 PUMP_TOP_GAP  = 0.03
 PUMP_BOTTOM   = 0.25
-PUMP_LIGHT    = 0.5e-3
-PUMP_SLOW     = 300e-9
-PUMP_FAST     = 120e-9
-PUMP_AVERAGE  = 50e-9
 PUMP_DOWN_AT  = 0.6e-6
-PUMP_UP_AT    = 3.7e-6
-PUMP_STOP     = 6.8e-6
+PUMP_UP_AT    = 8.1e-6
+PUMP_STOP     = 15.6e-6
+
+# Dwell at each level, by the pass current up to which it applies. The replica
+# mirror takes about 400 ns to settle at 30 uA, and longer below.
+PUMP_DWELL    = [(0.05e-3, 800e-9), (0.35e-3, 500e-9), (1.0, 120e-9)]
+
 START_WINDOW  = (0.3e-6, 0.4e-6)
 IDLE_WINDOW   = (0.52e-6, 0.59e-6)
 START_LEVEL   = 1e-3
@@ -58,12 +59,15 @@ HIGH_RETURNS  = [(2437e-9, 2553e-9), (2890e-9, 3000e-9)]
 QUIET_TAPS    = (20e-9, 90e-9)
 PHASES_FROM   = 0.3e-6
 
-# steps, both at 6.2 us after enable at 0.5 us
+# step and release, as in step.sp, after enable at 0.5 us
 ENABLE        = 0.5e-6
-STEP          = 6.2e-6
-STOP          = 7.2e-6
+STEP          = 6.0e-6
+RELEASE       = 6.8e-6
+MARGIN_AFTER  = 3e-6
+STOP          = 9.82e-6
 LOAD_LOW      = 0.5e-3
 LOAD_HIGH     = 10e-3
+LOAD_MINIMUM  = 50e-6
 BASELINE      = 200e-9
 SETTLED       = 0.5e-6
 
@@ -128,9 +132,12 @@ def echoed(text, names, what):
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match and match.group(1) in names:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise BenchError(f"{what}: {match.group(1)} is {match.group(2)}") from None
+                value = np.nan
+            if not np.isfinite(value):
+                raise BenchError(f"{what}: {match.group(1)} is {match.group(2)}")
+            values[match.group(1)] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"{what}: no {', '.join(missing)} in the log")
@@ -142,16 +149,9 @@ def table(path, columns):
 
 
 def sweep_table(path, sweep, columns):
-    """wrdata table of a DC sweep, with its scale renamed to time for read_table."""
-    text = Path(path).read_text().splitlines() if Path(path).is_file() else []
-    if not text:
-        raise BenchError(f"{path}: no data")
-    renamed = Path(path).with_suffix(".table")
-    header = text[0].split()
-    header[0] = "time"
-    renamed.write_text(" ".join(header) + "\n" + "\n".join(text[1:]) + "\n")
-    data = read_table(renamed, ["time"] + columns)
-    data[sweep] = data.pop("time")
+    """wrdata table of a DC sweep of a voltage source, its scale named sweep."""
+    data = read_table(path, ["v-sweep"] + columns, scale="v-sweep")
+    data[sweep] = data.pop("v-sweep")
     return data
 
 
@@ -203,9 +203,8 @@ def pump_levels(folder, vdd, pass_parameters, ut):
     levels.append(PUMP_BOTTOM)
     start_level = fit.gate_for_current(START_LEVEL, vdd, drop, pass_parameters, ut)
 
-    # The staircase climbs in current and starts early, and dwells longer at
-    # light load, because the replica mirror settles slowly at small currents.
-    dwell = [PUMP_SLOW if target < PUMP_LIGHT else PUMP_FAST
+    # The staircase climbs in current and dwells longer at light load.
+    dwell = [next(length for bound, length in PUMP_DWELL if target <= bound)
              for target in [0.0] + PUMP_TARGETS + [1.0]]
     ends = {}
     points = [(0.0, start_level), (START_WINDOW[1] + 10e-9, start_level)]
@@ -216,9 +215,9 @@ def pump_levels(folder, vdd, pass_parameters, ut):
         for level, length in zip(levels, dwell):
             points += [(begin, level), (begin + length - 1e-9, level)]
             begin += length
-            ends[origin].append(begin - 2e-9)
-    down_end = ends[PUMP_DOWN_AT][-1] + 2e-9
-    up_end = ends[PUMP_UP_AT][-1] + 2e-9
+            ends[origin].append((begin - length / 3, begin - 2e-9))
+    down_end = ends[PUMP_DOWN_AT][-1][1] + 2e-9
+    up_end = ends[PUMP_UP_AT][-1][1] + 2e-9
     if up_end > PUMP_STOP - 50e-9 or down_end > PUMP_UP_AT:
         raise BenchError("pump staircase does not fit its run")
 
@@ -249,9 +248,10 @@ def pump_fit(folder, spice, vdd, pass_parameters, ut):
     time, current = data["time"], data["ivg"]
     drop = vdd - VOUT_NOMINAL
 
+    # each level averaged over the last third of its dwell
     def level_means(origin, sign):
-        return np.array([sign * time_mean(time, current, end - PUMP_AVERAGE, end)
-                         for end in ends[origin]])
+        return np.array([sign * time_mean(time, current, start, end)
+                         for start, end in ends[origin]])
 
     gates = np.array(levels)
     demand = fit.pass_current(vdd - gates, drop, pass_parameters, ut)
@@ -353,7 +353,6 @@ def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, 
         "LO_ASSERT_NS":      delays["lo_assert"] * 1e9,
         "LO_RELEASE_NS":     delays["lo_return"] * 1e9,
         "PHASE_GAP_NS":      phases["gap"] * 1e9,
-        "AZ_WIDTH_NS":       phases["az_width"] * 1e9,
         "DN_RATIO":          down["ratio"],
         "DN_LIMIT":          down["limit"],
         "DN_FLOOR":          down["floor"],
@@ -384,38 +383,67 @@ def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, 
 # Steps
 # ------------------------------------------------------------------------------
 
-def run_model(folder, vdd, params_folder, output, stop=STOP, step=STEP, extra=()):
+def run_model(folder, vdd, params_folder, output):
     binary = folder / "vashi_model.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(params_folder), "-o", str(binary)]
                               + [str(source) for source in MODEL_SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not binary.is_file():
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    arguments = [f"+out={output}", f"+stop_ns={stop * 1e9:.6g}", f"+step_ns={step * 1e9:.6g}",
-                 f"+enable_ns={ENABLE * 1e9:.6g}", f"+load_low={LOAD_LOW:.6g}",
-                 f"+load_high={LOAD_HIGH:.6g}", f"+vin_start={vdd:.6g}",
-                 f"+vin_stop={vdd:.6g}", *extra]
+    arguments = [f"+out={output}", f"+stop_ns={STOP * 1e9:.6g}", f"+step_ns={STEP * 1e9:.6g}",
+                 f"+release_ns={RELEASE * 1e9:.6g}", f"+enable_ns={ENABLE * 1e9:.6g}",
+                 f"+load_low={LOAD_LOW:.6g}", f"+load_high={LOAD_HIGH:.6g}",
+                 f"+load_release={LOAD_MINIMUM:.6g}", f"+vin_start={vdd:.6g}",
+                 f"+vin_stop={vdd:.6g}"]
     ran = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder,
                          capture_output=True, text=True)
     if ran.returncode != 0 or "error" in ran.stdout.lower() or not Path(output).is_file():
         raise BenchError(f"vvp failed: {ran.stdout.strip()} {ran.stderr.strip()}")
 
 
+def load_edges(time, iload, what):
+    """Starts of the load step and of its release, from the iload staircase."""
+    runs = level_runs(time, iload, min_duration=50e-9)
+    if len(runs) < 3 or not runs[0][2] < runs[1][2] or not runs[2][2] < runs[1][2]:
+        raise MeasureError(f"{what}: no load step and release in iload")
+    return runs[0][1], runs[1][1]
+
+
 def step_figures(path, what):
-    """Undershoot (V) and recovery (s) the way measure/step.py takes them."""
-    data = read_table(path, ["time", "vout", "vref_lo", "iload"])
+    """Undershoot (V) and recovery (s) of the step, the way measure/step.py
+    takes them, and the margin (V) below vref_hi 3 us after the release, the
+    way measure/release.py takes it."""
+    data = read_table(path, ["time", "vout", "vref_lo", "vref_hi", "iload"])
     time, vout, vref_lo = data["time"], data["vout"], data["vref_lo"]
-    runs = level_runs(time, data["iload"], min_duration=50e-9)
-    if len(runs) < 2 or not runs[1][2] > runs[0][2]:
-        raise MeasureError(f"{what}: no load step in iload")
-    step = runs[0][1]
+    step, release = load_edges(time, data["iload"], what)
+
+    # step
     require_band(time, vout, step - SETTLED, step, f"{what}, before the step")
     before = time_mean(time, vout, step - BASELINE, step)
-    times, droop = window(time, vout, step, time[-1])
+    times, droop = window(time, vout, step, release)
     minimum = int(np.argmin(droop))
-    reentry = first_crossing(time, vout, vref_lo, +1, times[minimum], time[-1],
+    reentry = first_crossing(time, vout, vref_lo, +1, times[minimum], release,
                              f"{what}: upward crossing of vref_lo after the step")
-    return before - droop[minimum], reentry - step
+
+    # release, which follows the step's recovery closely
+    require_band(time, vout, release - BASELINE, release, f"{what}, before the release")
+    if time[-1] < release + MARGIN_AFTER:
+        raise MeasureError(f"{what}: the run ends {(time[-1] - release) * 1e6:.3g} us "
+                           f"after the release")
+    margin = np.interp(release + MARGIN_AFTER, time, data["vref_hi"] - vout)
+    return {"undershoot": before - droop[minimum], "recovery": reentry - step,
+            "margin": float(margin)}
+
+
+def measured(path, what):
+    """step_figures, or None with the reason on stderr, so that a circuit
+    that never settles still leaves the fitted figures of this bench."""
+    try:
+        return step_figures(path, what)
+    except MeasureError as error:
+        print(f"bench.py: {error}; the figures of the {what} are not printed",
+              file=sys.stderr)
+        return None
 
 
 def main():
@@ -442,20 +470,7 @@ def main():
                         start, leak, load, load_timing)
     (folder / "vashi_params.svh").write_text(parameter_lines(corner, values))
 
-    # model step, then the transistor step
-    run_model(folder, vdd, folder, folder / "model_step.dat")
-    model_undershoot, model_recovery = step_figures(folder / "model_step.dat", "model")
-    spice("step")
-    transistor_undershoot, transistor_recovery = step_figures(folder / "step.dat",
-                                                              "transistor step")
-
-    emit("undershoot_error_mv", (model_undershoot - transistor_undershoot) * 1e3)
-    emit("model_undershoot_mv", model_undershoot * 1e3)
-    emit("transistor_undershoot_mv", transistor_undershoot * 1e3)
-    emit("model_recovery_ns", model_recovery * 1e9)
-    emit("transistor_recovery_ns", transistor_recovery * 1e9)
-    emit("recovery_error_ns", (model_recovery - transistor_recovery) * 1e9)
-
+    # fitted figures
     eta = coupling["cc"] / (coupling["cc"] + coupling["cg_full"])
     emit("cc_pf", coupling["cc"] * 1e12)
     emit("cg_pf", coupling["cg_full"] * 1e12)
@@ -473,6 +488,8 @@ def main():
     emit("up_ratio", up["ratio"] * (1 + up["slope"] * heads["light"][1]))
     emit("down_floor_ua", down["floor"] * 1e6)
     emit("up_floor_ua", up["floor"] * 1e6)
+    emit("down_fit_rms", down["rms"])
+    emit("up_fit_rms", up["rms"])
     emit("start_down_ua", start * 1e6)
     emit("gate_leak_na", leak * 1e9)
     emit("vref_hi_v", levels["high"])
@@ -489,6 +506,22 @@ def main():
     emit("az_width_ns", phases["az_width"] * 1e9)
     emit("test_load_ma", load["at_nominal"] * 1e3)
     emit("test_load_edge_ns", load_timing["rise_10_90"] * 1e9)
+
+    # model run, then the transistor run, each a step and its release
+    run_model(folder, vdd, folder, folder / "model_step.dat")
+    model = measured(folder / "model_step.dat", "model")
+    spice("step")
+    transistors = measured(folder / "step.dat", "transistor step")
+
+    if model and transistors:
+        emit("undershoot_error_mv", (model["undershoot"] - transistors["undershoot"]) * 1e3)
+        emit("recovery_error_ns", (model["recovery"] - transistors["recovery"]) * 1e9)
+        emit("release_margin_error_mv", (model["margin"] - transistors["margin"]) * 1e3)
+    for name, figures in (("model", model), ("transistor", transistors)):
+        if figures:
+            emit(f"{name}_undershoot_mv", figures["undershoot"] * 1e3)
+            emit(f"{name}_recovery_ns", figures["recovery"] * 1e9)
+            emit(f"{name}_release_margin_mv", figures["margin"] * 1e3)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"bench.py: {usage.ru_utime + usage.ru_stime:.0f} s of CPU in simulations",

@@ -40,28 +40,6 @@ def checked(min_points, **arrays):
     return values
 
 
-def read_columns(path, names):
-    """Named columns of a whitespace table with a header line."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}") from None
-    if len(lines) < 2:
-        raise FitError(f"{path}: no data")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise FitError(f"{path}: missing column(s) {', '.join(missing)}")
-    rows = lines[1:]
-    if any(len(row) != len(header) for row in rows):
-        raise FitError(f"{path}: rows and header differ in length")
-    try:
-        values = np.array(rows, dtype=float)
-    except ValueError:
-        raise FitError(f"{path}: non-numeric data") from None
-    return {name: values[:, header.index(name)] for name in names}
-
-
 def finite_parameters(parameters, what):
     for name, value in parameters.items():
         if not np.isfinite(value):
@@ -199,9 +177,10 @@ def fit_pump(demand, headroom, current):
     def unpack(x):
         return dict(zip(names, x * scale))
 
+    # relative error, with light-load points weighted as relative down to 0.5 uA
     def residual(x):
         model = pump_current(demand, headroom, unpack(x))
-        return (model - current) / np.maximum(current, 3e-6)
+        return (model - current) / np.maximum(current, 0.5e-6)
 
     limit = current.max() / 1e-6
     start = [0.1, limit, min(current.min() / 1e-6, 2.0), 4.0, 0.1, 0.05]

@@ -4,7 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module vashi_model (
+module vashi_model #(
+    // integration step; the records take a coarser one, checked against this
+    parameter real STEP_NS = 0.1
+) (
     input  logic clk,
     input  logic en,
     input  logic load_on,
@@ -22,8 +25,8 @@ module vashi_model (
     // Integration step and fixed loads
     // -------------------------------------------------------------------------
 
-    // forward Euler at 0.1 ns, about a tenth of the loop time constant at 10 mA
-    localparam real STEP_NS      = 0.1;
+    // forward Euler, by default at 0.1 ns, about a tenth of the loop time
+    // constant at 10 mA
     localparam real STEP         = STEP_NS * 1e-9;
     localparam real C_LOAD       = 200e-12;
     localparam real BENCH_KNEE   = 0.2;
@@ -98,21 +101,18 @@ module vashi_model (
     logic enabled    = 1'b0;
     logic both       = 1'b0;
     int   phi1_count = 0;
-    logic clk_gap, clk_zero;
-    logic phi1, phi2, az1, az2;
+    logic clk_gap;
+    logic phi1, phi2;
     logic live1, live2;
 
     always @(posedge clk or negedge en)
         if (!en) {enabled, sync} <= 2'b00;
         else     {enabled, sync} <= {sync, 1'b1};
 
-    assign #(PHASE_GAP_NS) clk_gap  = clk;
-    assign #(AZ_WIDTH_NS)  clk_zero = clk_gap;
+    assign #(PHASE_GAP_NS) clk_gap = clk;
 
     assign phi1 = clk  &  clk_gap & enabled;
     assign phi2 = !clk & !clk_gap & enabled;
-    assign az1  = phi1 & !clk_zero;
-    assign az2  = phi2 &  clk_zero;
 
     // comparators go live on the third phi2, after three auto-zeroes of A
     always @(posedge phi1 or negedge en)
@@ -132,20 +132,14 @@ module vashi_model (
 
     logic high_raw, low_raw;
     logic high_seen, low_seen;
-    logic high_a, high_b, low_a, low_b;
 
-    // Input crossings take the decision delays. An auto-zero only holds its
-    // comparator inactive, because the release from it is hidden by the mask.
+    // Input crossings take the decision delays. Each comparator's auto-zero
+    // falls inside its own masked phase, so only the mask is modelled.
     assign #(HI_ASSERT_NS, HI_RELEASE_NS) high_seen = high_raw & en;
     assign #(LO_ASSERT_NS, LO_RELEASE_NS) low_seen  = low_raw & en;
 
-    assign high_a = !az1 & high_seen;
-    assign high_b = !az2 & high_seen;
-    assign low_a  = az1 | low_seen;
-    assign low_b  = az2 | low_seen;
-
-    assign above = (live1 & high_a) | (live2 & high_b);
-    assign below = (live1 & low_a)  | (live2 & low_b);
+    assign above = (live1 | live2) & high_seen;
+    assign below = (live1 | live2) & low_seen;
 
     // -------------------------------------------------------------------------
     // Start-up latch

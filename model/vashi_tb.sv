@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module vashi_tb;
+module vashi_tb #(
+    parameter real STEP_NS = 0.1
+);
 
     // -------------------------------------------------------------------------
     // Stimulus settings
@@ -16,6 +18,8 @@ module vashi_tb;
     real   edge_ns       = 10.0;
     real   load_low      = 0.5e-3;
     real   load_high     = 10e-3;
+    real   release_ns    = 1e12;
+    real   load_release  = 50e-6;
     real   vin_start     = 1.8;
     real   vin_stop      = 1.8;
     real   sweep_from_ns = 0.0;
@@ -30,6 +34,8 @@ module vashi_tb;
         void'($value$plusargs("edge_ns=%f", edge_ns));
         void'($value$plusargs("load_low=%f", load_low));
         void'($value$plusargs("load_high=%f", load_high));
+        void'($value$plusargs("release_ns=%f", release_ns));
+        void'($value$plusargs("load_release=%f", load_release));
         void'($value$plusargs("vin_start=%f", vin_start));
         void'($value$plusargs("vin_stop=%f", vin_stop));
         void'($value$plusargs("sweep_from_ns=%f", sweep_from_ns));
@@ -50,7 +56,7 @@ module vashi_tb;
     logic above, below;
     real  vout, vg;
 
-    vashi_model dut (.*);
+    vashi_model #(.STEP_NS(STEP_NS)) dut (.*);
 
     // 10 MHz, first rise at 20 ns as in the transistor benches
     initial begin
@@ -68,7 +74,7 @@ module vashi_tb;
     // -------------------------------------------------------------------------
 
     integer file;
-    real    now, share;
+    real    now, share, fall;
 
     initial begin
         #0;
@@ -82,14 +88,18 @@ module vashi_tb;
         i_bench = load_low;
 
         while ($realtime < stop_ns) begin
-            #0.1;
+            #(STEP_NS);
             now = $realtime;
             en  = now >= enable_ns + 0.5;
 
+            // load step, then its release
             share = (now - step_ns) / edge_ns;
             if (share < 0.0) share = 0.0;
             if (share > 1.0) share = 1.0;
-            i_bench = load_low + share * (load_high - load_low);
+            fall = (now - release_ns) / edge_ns;
+            if (fall < 0.0) fall = 0.0;
+            if (fall > 1.0) fall = 1.0;
+            i_bench = load_low + share * (load_high - load_low) + fall * (load_release - load_high);
 
             if (now > sweep_from_ns && stop_ns > sweep_from_ns)
                 vin = vin_start + (vin_stop - vin_start) * (now - sweep_from_ns)

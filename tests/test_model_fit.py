@@ -14,7 +14,11 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "measure"))
 
+import bench  # noqa: E402
 import fit  # noqa: E402
+import records  # noqa: E402
+from common import MeasureError, read_table  # noqa: E402
+from conftest import write_table  # noqa: E402
 
 UT = fit.thermal_voltage(27)
 
@@ -86,22 +90,270 @@ def test_coupling_splits_the_gate_capacitance():
 
 
 # ------------------------------------------------------------------------------
+# Phases and comparators
+# ------------------------------------------------------------------------------
+
+NS = 1e-9
+GRID = np.arange(0, 1000 * NS, 0.1 * NS)
+
+
+def square(rises, width):
+    """0/1.8 V wave high for width after each rise."""
+    wave = np.zeros_like(GRID)
+    for rise in rises:
+        wave[(GRID >= rise) & (GRID < rise + width)] = 1.8
+    return wave
+
+
+def phases(phi1_delay=5 * NS, phi2_delay=7 * NS, az1_width=18 * NS, az2_width=18 * NS):
+    rises = np.arange(20, 1000, 100) * NS
+    falls = rises + 50 * NS
+    clk = square(rises, 50 * NS)
+    phi1 = square(rises + phi1_delay, 50 * NS - phi1_delay)
+    phi2 = square(falls + phi2_delay, 50 * NS - phi2_delay)
+    az1 = square(rises + phi1_delay, az1_width)
+    az2 = square(falls + phi2_delay, az2_width)
+    return clk, phi1, phi2, az1, az2
+
+
+def test_phase_timing_known_gap_and_width():
+    found = fit.phase_timing(GRID, *phases(), 100 * NS)
+    assert found["gap"] == pytest.approx(6 * NS, abs=0.2 * NS)
+    assert found["az_width"] == pytest.approx(18 * NS, abs=0.2 * NS)
+
+
+def test_phase_timing_counts_both_edges():
+    early = fit.phase_timing(GRID, *phases(phi1_delay=3 * NS, phi2_delay=11 * NS), 100 * NS)
+    assert early["gap"] == pytest.approx(7 * NS, abs=0.2 * NS)
+
+
+def test_phase_timing_refuses_swapped_phases():
+    clk, phi1, phi2, az1, az2 = phases()
+    with pytest.raises(fit.FitError, match="fewer than three phase edges"):
+        fit.phase_timing(GRID, clk, phi2, phi1, az2, az1, 100 * NS)
+
+
+def test_phase_timing_needs_its_pulses():
+    clk, phi1, phi2, az1, az2 = phases()
+    with pytest.raises(fit.FitError, match="az2 never rises"):
+        fit.phase_timing(GRID, clk, phi1, phi2, az1, np.zeros_like(GRID), 100 * NS)
+
+
+def decisions():
+    """Output asserted 12 ns after edges at 100 and 300 ns, released 20 ns after 200 and 400 ns."""
+    return square([112 * NS, 312 * NS], 108 * NS)
+
+
+def test_decision_delays_each_direction():
+    output = decisions()
+    assert fit.decision_delays(GRID, output, [100 * NS, 300 * NS], +1, 0.9) == \
+        pytest.approx(12 * NS, abs=0.1 * NS)
+    assert fit.decision_delays(GRID, output, [200 * NS, 400 * NS], -1, 0.9) == \
+        pytest.approx(20 * NS, abs=0.1 * NS)
+
+
+def test_decision_delays_take_the_mean():
+    output = square([112 * NS, 316 * NS], 100 * NS)
+    assert fit.decision_delays(GRID, output, [100 * NS, 300 * NS], +1, 0.9) == \
+        pytest.approx(14 * NS, abs=0.1 * NS)
+
+
+def test_decision_delay_without_response_fails():
+    with pytest.raises(fit.FitError, match="no response within 100 ns of the edge at 500.0 ns"):
+        fit.decision_delays(GRID, decisions(), [100 * NS, 500 * NS], +1, 0.9)
+
+
+def ramp_through(trip, delay, start=100 * NS, slope=50e-3 / 1e-6):
+    """Input ramp from 0 at start, and an output that rises delay after it passes trip."""
+    ramp = np.clip(GRID - start, 0, None) * slope
+    crossing = start + trip / slope
+    return ramp, square([crossing + delay], 1000 * NS)
+
+
+def test_threshold_moves_back_by_the_delay():
+    ramp, output = ramp_through(5e-3, 20 * NS)
+    found = fit.threshold(GRID, ramp, output, 100 * NS, 400 * NS, 20 * NS, 0.9)
+    assert found == pytest.approx(5e-3, abs=0.05e-3)
+
+
+def test_threshold_below_the_tap():
+    ramp, output = ramp_through(5e-3, 20 * NS)
+    found = fit.threshold(GRID, ramp - 8e-3, output, 100 * NS, 400 * NS, 20 * NS, 0.9)
+    assert found == pytest.approx(-3e-3, abs=0.05e-3)
+
+
+def test_threshold_of_an_asserted_output_fails():
+    ramp, output = ramp_through(5e-3, 20 * NS)
+    with pytest.raises(fit.FitError, match="already asserted"):
+        fit.threshold(GRID, ramp, 1.8 - output, 100 * NS, 400 * NS, 20 * NS, 0.9)
+
+
+def test_return_delay_from_the_trip_level():
+    # input falls back through a 5 mV trip level at 300 ns, output released 30 ns later
+    ramp = np.interp(GRID, [0, 200 * NS, 400 * NS, 1000 * NS], [25e-3, 25e-3, -15e-3, -15e-3])
+    output = square([0], 330 * NS)
+    found = fit.return_delay(GRID, ramp, output, 5e-3, 150 * NS, 500 * NS, 0.9)
+    assert found == pytest.approx(30 * NS, abs=0.1 * NS)
+    # the same release seen against a trip level 10 mV lower
+    lower = fit.return_delay(GRID, ramp, output, -5e-3, 150 * NS, 500 * NS, 0.9)
+    assert lower == pytest.approx(-20 * NS, abs=0.1 * NS)
+
+
+def test_return_delay_needs_an_asserted_output():
+    ramp = np.interp(GRID, [0, 200 * NS, 400 * NS, 1000 * NS], [25e-3, 25e-3, -15e-3, -15e-3])
+    with pytest.raises(fit.FitError, match="not asserted"):
+        fit.return_delay(GRID, ramp, np.zeros_like(GRID), 5e-3, 150 * NS, 500 * NS, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Step and release figures
+# ------------------------------------------------------------------------------
+
+US = 1e-6
+
+
+def step_run(path, droop=0.15, margin_end=1.2, stop=9.9 * US):
+    """Bench output: 0.5 to 10 mA at 6 us, released to 50 uA at 6.8 us."""
+    time = np.arange(0, stop, 1e-9)
+    iload = np.interp(time, np.array([0, 6.0, 6.01, 6.8, 6.81, 10]) * US,
+                      [0.5e-3, 0.5e-3, 10e-3, 10e-3, 50e-6, 50e-6])
+    knots = [(0, 1.2), (6.0, 1.2), (6.012, 1.2 - droop), (6.412, 1.2), (6.8, 1.2), (6.9, 1.5),
+             (10.0, margin_end)]
+    vout = np.interp(time, [k[0] * US for k in knots], [k[1] for k in knots])
+    return write_table(path, {"time": time, "vout": vout, "vref_lo": np.full_like(time, 1.19),
+                              "vref_hi": np.full_like(time, 1.21), "iload": iload})
+
+
+def test_step_figures_known_answer(tmp_path):
+    found = bench.step_figures(step_run(tmp_path / "step.dat"), "test")
+    assert found["undershoot"] == pytest.approx(0.15, abs=0.5e-3)
+    assert found["recovery"] == pytest.approx((0.012 + 0.4 * 0.14 / 0.15) * US, abs=2e-9)
+    # 3 us after the release at 6.8 us the output is on its way from 1.5 V to 1.2 V
+    assert found["margin"] == pytest.approx(1.21 - (1.5 - 0.3 * 2.9 / 3.1), abs=0.2e-3)
+
+
+def test_step_figures_sign_of_the_margin(tmp_path):
+    found = bench.step_figures(step_run(tmp_path / "step.dat", margin_end=1.0), "test")
+    assert found["margin"] == pytest.approx(1.21 - (1.5 - 0.5 * 2.9 / 3.1), abs=0.2e-3)
+    assert found["margin"] > 0
+
+
+def test_step_figures_double_droop(tmp_path):
+    found = bench.step_figures(step_run(tmp_path / "step.dat", droop=0.3), "test")
+    assert found["undershoot"] == pytest.approx(0.3, abs=0.5e-3)
+
+
+def test_step_figures_need_the_whole_release(tmp_path):
+    with pytest.raises(MeasureError, match="ends 2.9 us after the release"):
+        bench.step_figures(step_run(tmp_path / "step.dat", stop=9.7 * US), "test")
+
+
+def test_step_figures_need_a_release(tmp_path):
+    path = step_run(tmp_path / "step.dat")
+    data = read_table(path, ["time", "vout", "vref_lo", "vref_hi", "iload"])
+    data["iload"] = np.where(data["time"] > 6 * US, 10e-3, 0.5e-3)
+    with pytest.raises(MeasureError, match="no load step and release"):
+        bench.step_figures(write_table(tmp_path / "flat.dat", data), "test")
+
+
+def test_unsettled_output_is_reported_not_raised(tmp_path, capsys):
+    path = step_run(tmp_path / "step.dat")
+    data = read_table(path, ["time", "vout", "vref_lo", "vref_hi", "iload"])
+    data["vout"] = data["vout"] + 0.05 * np.sin(2 * np.pi * data["time"] / 1e-6)
+    assert bench.measured(write_table(tmp_path / "ringing.dat", data), "model") is None
+    assert "left the static band" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Record measures
+# ------------------------------------------------------------------------------
+
+def record(ripple=10e-3, period=1.2e-3, stop=5.02e-3, line=None):
+    """Sawtooth output between pump events, with above pulsing at each event."""
+    time = np.arange(0, stop + records.SAMPLE, records.SAMPLE)
+    phase = (time % period) / period
+    vout = 1.19 + ripple * phase
+    above = ((time % period) > period - 100e-9).astype(float)
+    if line:
+        vout = vout + line[1] * np.sin(2 * np.pi * line[0] * time)
+    return {"time": time, "vout": vout, "vg": np.full_like(time, 1.1),
+            "en": np.full_like(time, 1.8), "above": above, "below": np.zeros_like(time)}
+
+
+def test_record_summary_and_events():
+    found = records.summary(record(), records.SETTLE, 5.02e-3)
+    assert found["ripple"] == pytest.approx(10e-3, abs=0.05e-3)
+    assert found["mean"] == pytest.approx(1.195, abs=0.2e-3)
+    assert found["low"] == pytest.approx(1.19, abs=0.05e-3)
+    assert found["events"] == 4
+    assert found["period"] == pytest.approx(1.2e-3, abs=20e-9)
+    assert records.verdict(found) == "pass"
+
+
+def test_step_check_changes():
+    fine = records.summary(record(ripple=10e-3, period=1.0e-3), records.SETTLE, 5.02e-3)
+    coarse = records.summary(record(ripple=10.5e-3, period=1.01e-3), records.SETTLE, 5.02e-3)
+    changes = records.step_check(coarse, fine)
+    assert changes["ripple"] == pytest.approx(0.05, abs=0.002)
+    assert changes["period"] == pytest.approx(0.01, abs=0.001)
+
+
+def test_step_check_needs_two_events():
+    fine = records.summary(record(period=4e-3), records.SETTLE, 5.02e-3)
+    with pytest.raises(records.RecordError, match="fewer than two pump events"):
+        records.step_check(fine, fine)
+
+
+def test_record_counts_below_as_well():
+    data = record()
+    data["below"], data["above"] = data["above"], data["below"]
+    assert records.summary(data, records.SETTLE, 5.02e-3)["events"] == 4
+
+
+def test_record_with_one_event_fails():
+    found = records.summary(record(period=4e-3), records.SETTLE, 5.02e-3)
+    assert found["events"] == 1
+    assert records.verdict(found) == "fail (1 pump events)"
+
+
+def test_record_ripple_and_level_fail():
+    found = records.summary(record(ripple=45e-3), records.SETTLE, 5.02e-3)
+    assert records.verdict(found) == "fail (ripple, level)"
+
+
+def test_spectrum_line_and_low_cut():
+    data = record(ripple=0.0, line=(10e3, 2e-3))
+    data["vout"] = data["vout"] + 1e-3 * np.sin(2 * np.pi * 300 * data["time"])
+    lines = records.spectrum(data, records.SETTLE, 5.02e-3)
+    assert lines[0][0] == pytest.approx(10e3, abs=250)
+    assert lines[0][1] == pytest.approx(2.0, rel=0.05)
+    assert all(hz >= 3 / 5e-3 for hz, _ in lines)
+
+
+def test_record_reader_names_a_bad_row():
+    with pytest.raises(MeasureError, match="line 601 has 8 fields, header has 9"):
+        records.read_record(CASES / "model_record_bad_row.dat")
+
+
+# ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-def test_garbled_pass_table_fails():
-    with pytest.raises(fit.FitError, match="non-numeric"):
-        fit.read_columns(CASES / "model_pass_garbled.dat", ["vsg", "vsd", "current"])
+def test_pass_sweep_names_a_bad_row():
+    with pytest.raises(MeasureError, match="line 31 is not numeric"):
+        bench.sweep_table(CASES / "model_pass_bad_row.dat", "vsg",
+                          ["vsg_v", "i1", "i2", "i3", "i4", "i5"])
 
 
-def test_pump_table_without_current_fails():
-    with pytest.raises(fit.FitError, match="missing column"):
-        fit.read_columns(CASES / "model_pump_no_current.dat", ["demand", "headroom", "current"])
+def test_coupling_log_with_a_bad_value_fails():
+    text = (CASES / "model_coupling_bad_value.log").read_text()
+    with pytest.raises(bench.BenchError, match="coupling: cg_10ma_pf is nan"):
+        bench.echoed(text, ["ratio_10ma", "cg_10ma_pf", "cc_pf"], "coupling")
 
 
-def test_missing_table_fails():
-    with pytest.raises(fit.FitError):
-        fit.read_columns(CASES / "model_no_such_table.dat", ["vsg"])
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.sweep_table(tmp_path / "pass.dat", "vsg", ["vsg_v"])
 
 
 def test_unfittable_inputs_fail():
@@ -124,8 +376,6 @@ def test_unfittable_inputs_fail():
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_model_starts_and_steps(tmp_path):
-    from common import read_table
-
     binary = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model" / "params" / "tt"),
                     "-o", str(binary), str(ROOT / "model" / "vashi_tb.sv"),

@@ -6,6 +6,9 @@
 
 .include ../../benches/sources.inc
 
+* KLU, about a third less CPU here with the same figures at ss_cold
+.option klu
+
 * enable at 0.1 us
 ven      en_src 0 pwl(0 0 100n 0 101n {vdd})
 ren      en_src en 50

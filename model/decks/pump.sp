@@ -39,7 +39,7 @@ cw_pbias pbias 0 40f
 .control
 set num_threads=1
 save i(vgate) v(vg) v(dn) v(up)
-tran 1n 6.8u 0 2n
+tran 1n 15.6u 0 2n
 let ivg = i(vgate)
 set wr_singlescale
 set wr_vecnames
