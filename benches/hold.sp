@@ -6,18 +6,20 @@
 
 .include comparator_rig.inc
 
-* ladder taps: Thevenin of ref_ladder, about 17 kohm, with its 3.3 pF tap capacitors
+* ladder taps: Thevenin of ref_ladder (17 and 25 kohm) with their 3.3 pF tap capacitors
 vtaphi taphisrc 0 1.21
 rtaphi taphisrc ref_hi 17k
 ctaphi ref_hi 0 3.3p
 cw_ref_hi ref_hi 0 20f
 vtaplo taplosrc 0 1.19
-rtaplo taplosrc ref_lo 17k
+rtaplo taplosrc ref_lo 25k
 ctaplo ref_lo 0 3.3p
 cw_ref_lo ref_lo 0 20f
 
-* 10 mV inside both thresholds, then 10 mV above the upper and below the lower
-vhold  holdsrc 0 pwl(0 1.200 2.2u 1.200 2.25u 1.220 4.25u 1.220 4.3u 1.180 6.3u 1.180)
+* 10 mV inside both thresholds, 7.5 mV inside the lower and the upper, then
+* 10 mV above the upper and below the lower
+vhold  holdsrc 0 pwl(0 1.200 2.2u 1.200 2.25u 1.1975 4.25u 1.1975 4.3u 1.2025 6.3u 1.2025
++                    6.35u 1.220 8.35u 1.220 8.4u 1.180 10.4u 1.180)
 rhold  holdsrc in 1
 cout   in 0 200p
 
@@ -30,7 +32,7 @@ xlo    in ref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en
 .control
 set num_threads=1
 save in above below
-tran 1n 6.3u 0 1n
+tran 1n 10.4u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.dat in above below

@@ -33,18 +33,29 @@ xe1       top1   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xs1       out1   pbias    top1     vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1       out1   gate     vss      vss  sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* second stage at the first stage's current density, so its trip point
-* sits on the first stage's auto-zero level
+* second stages at the first stage's current density, so their trip points
+* sit on the first stage's auto-zero level
+* Each output has its own stage, held at its inactive level through
+* auto-zero: out (above) low, outh (below) high. A decision late at small
+* overdrive then only asserts late. With one stage held low, below showed
+* the held level at every unmask until the starved load had lifted out,
+* which at ss_cold took longer than the phase.
 * The hold nfet sinks its 2 uA during auto-zero. A supply cut there moved
 * the source of the current source and kicked the shared bias.
 xe2       top2   en_b     vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2       out    pcas     top2     vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2       out    out1     vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2h      outh   pcas     top2     vin  sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2h      outh   out1     vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* held low during auto-zero and while disabled
+* out held low during auto-zero and while disabled
 xh        out    az       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhe       out    en_b     vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv      out vss vss vin vin out_n sky130_fd_sc_hd__inv_1
+
+* outh held high from one delay into auto-zero, after the mask has fallen,
+* until the plate returns to in
+xhh       outh   azd_b    vin      vin  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv      outh vss vss vin vin out_n sky130_fd_sc_hd__inv_1
 
 .ends az_comparator
 

@@ -28,7 +28,8 @@ MIM_Y     = 18.8
 MIM_SIDE  = 7.0
 
 NTAP      = (0.55, 5.85, 12.95, 6.26)
-PTAP      = (1.2, 13.5, 10.0, 13.91)
+PTAP      = (1.2, 13.5, 10.4, 13.91)
+PTAP_TIE  = 10.045      # on the vss column of xn2h
 
 # met2 tracks over the kit cells, kept 0.16 um clear of the VGND rail
 OVER = {"r1": 0.56, "r2": 0.96, "r3": 1.36, "r4": 1.76}
@@ -39,15 +40,20 @@ OUTPUT_PINS = {
     "xbelow": [("A2", "outa_n", "r2"), ("A1", "live1", "r1"), ("B1", "live2", "r4"), ("B2", "outb_n", "r1")],
 }
 
-# met2 tracks between the kit cells and the pfets
+# met2 tracks between the kit cells and the pfets; the outh hold pfet at the
+# far end of the row takes azd_b on a track of its own above the ntap
 BIAS = {"azd_b": 3.45, "azd": 3.95, "en_b": 4.45, "pbias": 4.95, "pcas": 5.45}
+HOLD_Y       = 5.95
+HOLD_RISER_X = 2.62     # met3 from the azd_b track up to HOLD_Y
 
-# met2 tracks between the pfets and the nfets
-CHANNEL = {"in": 9.55, "ref": 10.05, "plate": 10.55, "vin": 10.55, "top1": 11.05, "top2": 11.05,
-           "out": 11.55, "out1": 12.05, "vss": 12.55, "az": 13.05, "az_b": 13.05}
+# met2 tracks between the pfets and the nfets; outh runs just above the pfets
+CHANNEL = {"in": 9.55, "outh": 9.05, "ref": 10.05, "plate": 10.55, "vin": 10.55, "top1": 11.05,
+           "top2": 11.05, "out": 11.55, "out1": 12.05, "vss": 12.55, "az": 13.05, "az_b": 13.05}
 
 # risers
-OUT_X     = 0.905       # on the out pin of the output inverter
+OUT_X     = 0.905       # out, over the input pin of the output inverter
+OUTH_X    = 1.8         # outh, from the channel down beside the output inverter
+OUTH_JOG  = 1.9         # met1 jog from that riser to the inverter's input
 VSS_X     = 5.0
 VIN_X     = 5.9
 PLATE_X   = 1.93        # met4
@@ -61,6 +67,8 @@ PFETS = [
     ("xe1",   "pfet_01v8", 7.82,  0.42, 0.15, 1, "bottom", ["top1", "vin"], "en_b"),
     ("xs2",   "pfet_01v8", 8.95,  2.0,  1.0,  2, "bottom", ["top2", "out", "top2"], "pcas"),
     ("xe2",   "pfet_01v8", 12.22, 0.42, 0.15, 1, "bottom", ["top2", "vin"], "en_b"),
+    ("xs2h",  "pfet_01v8", 13.35, 2.0,  1.0,  2, "bottom", ["top2", "outh", "top2"], "pcas"),
+    ("xhh",   "pfet_01v8", 16.62, 0.42, 0.15, 1, "bottom", ["outh", "vin"], "azd_b"),
 ]
 
 # The reset switch and its dummy are wired upwards on the gate node, all
@@ -72,6 +80,7 @@ NFETS = [
     ("xn2",      "nfet_01v8",     4.74, 2.0,  0.5,  1, "bottom", ["vss", "out"], "out1"),
     ("xh",       "nfet_01v8",     7.40, 0.42, 0.15, 1, "top",    ["vss", "out"], "az"),
     ("xhe",      "nfet_01v8",     8.60, 0.42, 0.15, 1, "top",    ["vss", "out"], "en_b"),
+    ("xn2h",     "nfet_01v8",     9.90, 2.0,  0.5,  1, "bottom", ["vss", "outh"], "out1"),
 ]
 
 
@@ -167,22 +176,20 @@ def comparator(layout):
     azd_out = site(pins["xdly"], "X", 0.85)
 
     # wells and ties
-    draw.rect(cell, "nwell", NTAP[0] - 0.2, 2.72, 13.13, PFET_Y + 2.18)
+    draw.rect(cell, "nwell", NTAP[0] - 0.2, 2.72, 17.9, PFET_Y + 2.18)
     tie(cell, "ntap", NTAP)
     tie(cell, "ptap", PTAP)
     pin(cell, 0.75, 6.055)
     vline(cell, "met1", 0.75, 2.72, 6.055)
-    draw.centred(cell, "mcon", 9.8, 13.705, 0.17, 0.17)
-    draw.centred(cell, "met1", 9.8, 13.705, 0.29, 0.29)
-    vline(cell, "met1", 9.8, CHANNEL["vss"], 13.705)
-    draw.via_stack(cell, 9.8, CHANNEL["vss"], "met1", "met2", horizontal=False)
+    draw.centred(cell, "mcon", PTAP_TIE, 13.705, 0.17, 0.17)
+    draw.centred(cell, "met1", PTAP_TIE, 13.705, 0.29, 0.29)
 
     # transistors; one lvt implant over the reset switch and its dummy
     pfets = devices(cell, PFETS, PFET_Y)
     nfets = devices(cell, NFETS, NFET_Y)
     draw.rect(cell, "lvtn", 0.82, NFET_Y - 0.18, 3.04, NFET_Y + 0.84 + 0.18)
-    draw.rect(cell, "psdm", 0.4, PFET_Y - 0.125, 13.075, PFET_Y + 2.125)
-    draw.rect(cell, "nsdm", 0.875, NFET_Y - 0.125, 9.455, NFET_Y + 3.125)
+    draw.rect(cell, "psdm", 0.4, PFET_Y - 0.125, 17.475, PFET_Y + 2.125)
+    draw.rect(cell, "nsdm", 0.875, NFET_Y - 0.125, 11.105, NFET_Y + 3.125)
 
     spans = {}
 
@@ -192,9 +199,10 @@ def comparator(layout):
     # pfet gates down to the bias tracks, columns up to the channel
     for name, device in pfets.items():
         (gx, gy), net = device["gate"]
-        vline(cell, "met1", gx, BIAS[net], gy)
-        draw.via_stack(cell, gx, BIAS[net], "met1", "met2", horizontal=False)
-        land(BIAS[net], net, gx)
+        track = HOLD_Y if name == "xhh" else BIAS[net]
+        vline(cell, "met1", gx, track, gy)
+        draw.via_stack(cell, gx, track, "met1", "met2", horizontal=False)
+        land(track, net, gx)
         for cx, net in device["columns"]:
             vline(cell, "met1", cx, PFET_Y, CHANNEL[net])
             draw.via_stack(cell, cx, CHANNEL[net], "met1", "met2", horizontal=False)
@@ -270,10 +278,25 @@ def comparator(layout):
     pin(cell, *out_pin)
     pin(cell, *out_n_pin)
 
-    # output down to the kit cell row; the pair lands it on its own track
+    # out down to the kit cell row, where the pair lands it on its own track
     draw.via_stack(cell, OUT_X, CHANNEL["out"], "met2", "met3", horizontal=False)
     land(CHANNEL["out"], "out", OUT_X)
     link(cell, OUT_X, OVER["r1"], CHANNEL["out"])
+
+    # outh down its own riser and across to the output inverter's input
+    draw.via_stack(cell, OUTH_X, CHANNEL["outh"], "met2", "met3", horizontal=False)
+    land(CHANNEL["outh"], "outh", OUTH_X)
+    draw.via_stack(cell, OUTH_X, OUTH_JOG, "met1", "met3", horizontal=False)
+    link(cell, OUTH_X, OUTH_JOG, CHANNEL["outh"])
+    vline(cell, "met1", out_pin[0], out_pin[1], OUTH_JOG, 0.29)
+    hline(cell, "met1", OUTH_JOG, out_pin[0] - 0.145, OUTH_X, 0.29)
+
+    # azd_b up a met3 riser to the outh hold pfet's track
+    draw.via_stack(cell, HOLD_RISER_X, BIAS["azd_b"], "met2", "met3", horizontal=False)
+    draw.via_stack(cell, HOLD_RISER_X, HOLD_Y, "met2", "met3", horizontal=False)
+    link(cell, HOLD_RISER_X, BIAS["azd_b"], HOLD_Y)
+    land(BIAS["azd_b"], "azd_b", HOLD_RISER_X)
+    land(HOLD_Y, "azd_b", HOLD_RISER_X)
 
     # supplies: vss track to the VGND rail, vin track to the VPWR rail
     draw.via_stack(cell, VSS_X, 0.0, "met1", "met3", horizontal=False)
@@ -294,7 +317,7 @@ def comparator(layout):
             xs = xs + [-HALF]
         hline(cell, "met2", y, min(xs) - 0.13, max(xs) + 0.13)
 
-    ends = {"out": out_pin, "out_n": out_n_pin, "az": (az_pin[0], OVER["r1"]),
+    ends = {"out": (OUT_X, OVER["r1"]), "out_n": out_n_pin, "az": (az_pin[0], OVER["r1"]),
             "az_b": (1.0, CHANNEL["az_b"])}
     return cell, ends
 
@@ -397,9 +420,9 @@ def build(path):
 
     for side, out_row, out_n_row in (("a", "r1", "r2"), ("b", "r3", "r1")):
         out = at(side, ends["out"])
-        join("out" + side, out_row, out)
-        join("out" + side + "_n", out_n_row, at(side, ends["out_n"]))
+        tracks.setdefault(("out" + side, OVER[out_row]), []).append(out[0])
         draw.via_stack(top, out[0], OVER[out_row], "met2", "met3", horizontal=False)
+        join("out" + side + "_n", out_n_row, at(side, ends["out_n"]))
 
     # output gate inputs
     for name, connections in OUTPUT_PINS.items():

@@ -9,11 +9,14 @@ from common import MeasureError, data_file, emit, read_table, run
 
 COLUMNS = ["time", "in", "above", "below"]
 
-# input levels of the three holds (V) and the band that counts as held
-INSIDE = 1.200
+# input levels of the holds (V) and the band that counts as held; the inside
+# holds sit in the middle of the zone and 7.5 mV inside each threshold. The
+# near holds stay clear of the pairs' own trip point, which lies up to about
+# 7 mV above the tap at ff_hot (offset bench), so a decision there is false.
+INSIDE = (1.200, 1.1975, 1.2025)
 ABOVE = 1.220
 BELOW = 1.180
-BAND = 0.002
+BAND = 0.001
 
 # logic threshold, half the lowest supply
 LOGIC = 0.81
@@ -21,6 +24,10 @@ LOGIC = 0.81
 # time for the pair to settle after the input moves, and the shortest hold
 SETTLE = 150e-9
 MINIMUM_HOLD = 500e-9
+
+# The first decisions after enable come while the bias chain still charges its
+# decoupling, so the first hold is counted from this time on.
+FIRST = 1e-6
 
 
 def windows(time, held):
@@ -36,7 +43,7 @@ def windows(time, held):
     for start, end in zip(starts, ends):
         if end - start < MINIMUM_HOLD:
             continue
-        spans.append((start if start == time[0] else start + SETTLE, end))
+        spans.append((max(start, FIRST) if start == time[0] else start + SETTLE, end))
     return spans
 
 
@@ -56,10 +63,13 @@ def count(wave):
     vin = wave["in"]
 
     parts = {"inside_pulses": 0, "above_drops": 0, "below_drops": 0, "other_pulses": 0}
-    spans = {name: windows(time, np.abs(vin - value) < BAND)
-             for name, value in (("inside", INSIDE), ("above", ABOVE), ("below", BELOW))}
-    if not all(spans.values()):
-        raise MeasureError("input never holds one of the three levels")
+    levels = [("inside", value) for value in INSIDE] + [("above", ABOVE), ("below", BELOW)]
+    spans = {"inside": [], "above": [], "below": []}
+    for name, value in levels:
+        held = windows(time, np.abs(vin - value) < BAND)
+        if not held:
+            raise MeasureError(f"input never holds {value:.4f} V")
+        spans[name] += held
 
     for start, end in spans["inside"]:
         parts["inside_pulses"] += rises(time, above, start, end) + rises(time, below, start, end)

@@ -21,9 +21,9 @@ SUPPLY = 1.8
 
 def clean_wave():
     """Hold bench output of an ideal pair, deciding 60 ns after each input change."""
-    time = np.arange(0, 6.3e-6, 1e-9)
-    vin = np.interp(time, [0, 2.2e-6, 2.25e-6, 4.25e-6, 4.3e-6, 6.3e-6],
-                    [1.200, 1.200, 1.220, 1.220, 1.180, 1.180])
+    time = np.arange(0, 10.4e-6, 0.5e-9)
+    vin = np.interp(time, [0, 2.2e-6, 2.25e-6, 4.25e-6, 4.3e-6, 6.3e-6, 6.35e-6, 8.35e-6, 8.4e-6, 10.4e-6],
+                    [1.200, 1.200, 1.1975, 1.1975, 1.2025, 1.2025, 1.220, 1.220, 1.180, 1.180])
     late = np.interp(time - 60e-9, time, vin)
     above = np.where(late > 1.21, SUPPLY, 0.0)
     below = np.where(late < 1.19, SUPPLY, 0.0)
@@ -55,10 +55,12 @@ def test_clean_hold_counts_zero(tmp_path):
 @pytest.mark.parametrize("name, start, level, part", [
     ("above", 1.0e-6, SUPPLY, "inside_pulses"),
     ("below", 1.5e-6, SUPPLY, "inside_pulses"),
-    ("above", 3.0e-6, 0.0, "above_drops"),
-    ("below", 5.0e-6, 0.0, "below_drops"),
-    ("below", 3.5e-6, SUPPLY, "other_pulses"),
-    ("above", 5.5e-6, SUPPLY, "other_pulses"),
+    ("below", 3.0e-6, SUPPLY, "inside_pulses"),
+    ("above", 5.0e-6, SUPPLY, "inside_pulses"),
+    ("above", 7.0e-6, 0.0, "above_drops"),
+    ("below", 9.0e-6, 0.0, "below_drops"),
+    ("below", 7.5e-6, SUPPLY, "other_pulses"),
+    ("above", 9.5e-6, SUPPLY, "other_pulses"),
 ])
 def test_each_fault_lands_in_its_part(name, start, level, part):
     wave = clean_wave()
@@ -68,9 +70,29 @@ def test_each_fault_lands_in_its_part(name, start, level, part):
     assert sum(parts.values()) == 1
 
 
+def test_one_nanosecond_pulse_counts():
+    wave = clean_wave()
+    pulse(wave, "below", 3.2e-6, 1e-9, SUPPLY)
+    assert hold.count(wave)["inside_pulses"] == 1
+
+
+def test_missing_hold_level_fails():
+    wave = clean_wave()
+    wave["in"] = np.where(np.abs(wave["in"] - 1.2025) < 0.001, 1.200, wave["in"])
+    with pytest.raises(hold.MeasureError, match="never holds 1.2025 V"):
+        hold.count(wave)
+
+
+def test_pulse_before_the_first_microsecond_is_start_up():
+    wave = clean_wave()
+    pulse(wave, "below", 0.6e-6, 100e-9, SUPPLY)
+    pulse(wave, "below", 1.1e-6, 2e-9, SUPPLY)
+    assert hold.count(wave)["inside_pulses"] == 1
+
+
 def test_two_pulses_count_two():
     wave = clean_wave()
-    pulse(wave, "above", 0.8e-6, 20e-9, SUPPLY)
+    pulse(wave, "above", 1.2e-6, 20e-9, SUPPLY)
     pulse(wave, "above", 1.8e-6, 20e-9, SUPPLY)
     assert hold.count(wave)["inside_pulses"] == 2
 
