@@ -52,7 +52,8 @@ def column_name(header):
     return name
 
 
-def read_table(path, columns, min_rows=20, scale="time"):
+def read_table(path, columns, min_rows=20, scale="time", optional=()):
+    """Named columns of a wrdata file; optional columns only where the file has them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -88,7 +89,8 @@ def read_table(path, columns, min_rows=20, scale="time"):
         number = int(np.argmin(finite)) + 2
         raise MeasureError(f"{path}: line {number} holds NaN or infinite values")
 
-    table = {name: values[:, header.index(name)] for name in columns}
+    present = list(columns) + [name for name in optional if name in header]
+    table = {name: values[:, header.index(name)] for name in present}
     if np.any(np.diff(table[scale]) < 0):
         raise MeasureError(f"{path}: {scale} is not monotonic")
     return table
@@ -161,3 +163,46 @@ def require_band(time, values, start, stop, what):
         raise MeasureError(f"vout left the static band {STATIC_LOW} to {STATIC_HIGH} V "
                            f"between {start * 1e6:.4g} and {stop * 1e6:.4g} us ({what}), "
                            f"range {samples.min():.4f} to {samples.max():.4f} V")
+
+
+# ------------------------------------------------------------------------------
+# Enable and start-up
+# ------------------------------------------------------------------------------
+
+def enable_time(time, en):
+    swing = en.max() - en.min()
+    if swing < 0.1:
+        raise MeasureError("en never rises")
+    level = en.min() + swing / 2
+    return first_crossing(time, en, level, +1, time[0], time[-1], "rise of en")
+
+
+def rest_level(time, values, enable, what, span=200e-9):
+    """Mean of a tap over the span before enable, before anything draws on it."""
+    if enable - span < time[0]:
+        raise MeasureError(f"en rises less than {span * 1e9:.0f} ns into the run, "
+                           f"so {what} has no rest level")
+    return time_mean(time, values, enable - span, enable)
+
+
+def startup_time(time, vout, vref_lo, vref_hi, enable, stop):
+    """First entry into the dead zone after which vout stays in the static band."""
+    span = np.flatnonzero((time >= enable) & (time <= stop))
+    outside = np.flatnonzero((vout[span] < STATIC_LOW) | (vout[span] > STATIC_HIGH))
+    if outside.size and outside[-1] == span.size - 1:
+        raise MeasureError("vout is outside the static band at the end of the start-up window")
+    first = span[outside[-1] + 1] if outside.size else span[0]
+
+    in_zone = (vout[first:span[-1] + 1] >= vref_lo[first:span[-1] + 1]) & \
+              (vout[first:span[-1] + 1] <= vref_hi[first:span[-1] + 1])
+    if not in_zone.any():
+        raise MeasureError("vout never settles into the dead zone after enable")
+    entry = first + int(np.argmax(in_zone))
+    if entry == span[0]:
+        return time[entry]
+
+    # interpolate on the threshold that was crossed
+    previous = entry - 1
+    threshold = vref_lo if vout[previous] < vref_lo[previous] else vref_hi
+    fraction = (threshold[previous] - vout[previous]) / (vout[entry] - vout[previous])
+    return time[previous] + fraction * (time[entry] - time[previous])

@@ -3,8 +3,7 @@
 # enable.py  start-up time from one enable phase
 # ==============================================================================
 
-from common import data_file, emit, read_table, run, window
-from step import enable_time, startup_time
+from common import data_file, emit, enable_time, read_table, run, startup_time, window
 
 COLUMNS = ["time", "vout", "vref_lo", "vref_hi", "en"]
 

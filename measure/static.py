@@ -3,14 +3,14 @@
 # static.py  mean output and ripple at each static load
 # ==============================================================================
 
+import assist
 from common import (MeasureError, data_file, emit, level_runs, peak_to_peak,
                     read_table, require_band, run, time_mean)
 
 COLUMNS = ["time", "vout", "vg", "iload"]
 
-# A light-load step (50 to 100 uA) recovers on a pump of about 10 uA and takes
-# most of a microsecond, so each window opens 1.5 us after its edge.
-SKIP    = 1.5e-6
+# Each window closes at the end of its level, so the staircase in the deck
+# sets how long each load has to settle after its edge.
 MEASURE = 1.5e-6
 SETTLED = 0.5e-6
 
@@ -25,23 +25,20 @@ def measuring_windows(time, iload):
     """(load, start, stop) for each level of the staircase."""
     runs = level_runs(time, iload, min_duration=MEASURE)
     if len(runs) < 2:
-        raise MeasureError(f"iload shows {len(runs)} load level(s) of at least 2 us")
+        raise MeasureError(f"iload shows {len(runs)} load level(s) of at least "
+                           f"{MEASURE * 1e6:.3g} us")
 
-    # The first level has no edge of its own, so its window is taken back
-    # from the first step.
-    windows = [(runs[0][2], runs[0][1] - MEASURE, runs[0][1])]
-    for first, last, level in runs[1:]:
-        start = first + SKIP
-        stop = min(start + MEASURE, last)
-        if stop - start < 0.9 * MEASURE:
-            raise MeasureError(f"the {load_tag(level)}A level ends "
-                               f"{(stop - start) * 1e6:.3g} us after its skip")
-        windows.append((level, start, stop))
+    windows = []
+    for first, last, level in runs:
+        if last - first < MEASURE + SETTLED and windows:
+            raise MeasureError(f"the {load_tag(level)}A level lasts {(last - first) * 1e6:.3g} us, "
+                               f"less than its window and {SETTLED * 1e6:.3g} us of settling")
+        windows.append((level, last - MEASURE, last))
     return windows
 
 
 def main(arguments):
-    table = read_table(data_file("static", arguments), COLUMNS)
+    table = read_table(data_file("static", arguments), COLUMNS, optional=assist.columns())
     time, vout, vg = table["time"], table["vout"], table["vg"]
 
     windows = measuring_windows(time, table["iload"])
@@ -67,6 +64,16 @@ def main(arguments):
     lightest = min(range(len(windows)), key=lambda index: windows[index][0])
     _, start, stop = windows[lightest]
     emit(f"vg_{tags[lightest]}_v", time_mean(time, vg, start, stop))
+
+    # assist actions in each window
+    if assist.available(table, "static.py"):
+        total = 0
+        for half, column in assist.CURRENTS.items():
+            for tag, (_, start, stop) in zip(tags, windows):
+                count = assist.actions(time, table[column], start, stop)
+                emit(f"assist_{half}_{tag}", count)
+                total += count
+        emit("assist_events", total)
 
 
 if __name__ == "__main__":

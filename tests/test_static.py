@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from conftest import failed, figures, run_measure, write_table
+from conftest import CASES, failed, figures, run_measure, write_table
 
 US = 1e-6
 
@@ -42,6 +42,17 @@ def static_waveform(amplitudes, means=MEANS, dip=0.015):
 
 def measure(tmp_path, waveform):
     return run_measure("static.py", write_table(tmp_path / "static.dat", waveform))
+
+
+def with_assist(waveform, droop=(), release=()):
+    """Assist currents with 30 ns pulses of (time in us, amplitude) for each half."""
+    time = waveform["time"]
+    for name, pulses in (("i_droop", droop), ("i_release", release)):
+        current = np.full_like(time, 0.2e-6)
+        for start, amplitude in pulses:
+            current[(time >= start * US) & (time < (start + 0.03) * US)] = amplitude
+        waveform[name] = current
+    return waveform
 
 
 # ------------------------------------------------------------------------------
@@ -84,6 +95,51 @@ def test_file_from_signoff_dir(tmp_path):
     assert values["ripple_mv"] == pytest.approx(2, abs=0.05)
 
 
+def test_assist_actions(tmp_path):
+    # droop twice at 2 mA and once at 10 mA, release once at 50 uA; the pulse
+    # at 3 uA stays below the acted level and the one 0.3 us after the 5 mA
+    # edge falls before the window
+    waveform = with_assist(static_waveform([1e-3] * 7),
+                           droop=[(21.3, 1e-3), (21.6, 2e-4), (27.4, 3e-3), (22.3, 1e-3)],
+                           release=[(9.6, 50e-6), (18.6, 3e-6)])
+    values = figures(measure(tmp_path, waveform))
+    expected = {("droop", "2m"): 2, ("droop", "10m"): 1, ("release", "50u"): 1}
+    for half in ("droop", "release"):
+        for tag in TAGS:
+            assert values[f"assist_{half}_{tag}"] == expected.get((half, tag), 0)
+    assert values["assist_events"] == 4
+
+
+def test_assist_action_at_window_start(tmp_path):
+    # one action that spans the start of the 500 uA window counts once
+    waveform = with_assist(static_waveform([1e-3] * 7))
+    time = waveform["time"]
+    waveform["i_release"][(time > 17.0 * US) & (time < 18.8 * US)] = 20e-6
+    values = figures(measure(tmp_path, waveform))
+    assert values["assist_release_500u"] == 1
+    assert values["assist_events"] == 1
+
+
+def test_quiet_assist(tmp_path):
+    values = figures(measure(tmp_path, with_assist(static_waveform([1e-3] * 7))))
+    assert values["assist_events"] == 0
+
+
+def test_no_assist_columns(tmp_path):
+    result = measure(tmp_path, static_waveform([1e-3] * 7))
+    values = figures(result)
+    assert "assist_events" not in values
+    assert "no assist current column(s) i_droop, i_release" in result.stderr
+
+
+def test_one_assist_column_missing(tmp_path):
+    waveform = with_assist(static_waveform([1e-3] * 7))
+    del waveform["i_release"]
+    result = measure(tmp_path, waveform)
+    assert "assist_events" not in figures(result)
+    assert "no assist current column(s) i_release" in result.stderr
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
@@ -109,7 +165,15 @@ def test_missing_file(tmp_path):
 def test_missing_column(tmp_path):
     waveform = static_waveform([1e-3] * 7)
     del waveform["iload"]
-    assert failed(measure(tmp_path, waveform))
+    result = measure(tmp_path, waveform)
+    assert failed(result)
+    assert "missing column(s) iload" in result.stderr
+
+
+def test_one_bad_row():
+    result = run_measure("static.py", CASES / "static_bad_row.dat")
+    assert failed(result)
+    assert "line 12 has 3 fields, header has 4" in result.stderr
 
 
 def test_garbled_rows(tmp_path):
