@@ -18,16 +18,16 @@ rlon lonsrc load_on 50
 * At 50 uA the start-up runs the output up to about 1.33 V, and the release
 * half has 3 us to bring it back, so the first edge waits for the start-up
 * (2.4 us from en at 1.98 V, 3.6 us at 1.8 V, 5 us at 1.62 V) and 3 us more.
-* Each edge gets what its return needs: 1.5 us after a full-load edge, 2 us
-* after a light-load step and 3.5 us after each release to 50 uA.
+* Each edge gets what its return needs: 1.5 us after a full-load edge,
+* 1.8 us after a light-load step and 3.3 us after each release to 50 uA.
 .param e1 = {vdd > 1.9 ? 6u : vdd > 1.7 ? 7u : 8.5u}
-.param e2 = {e1 + 2u}
+.param e2 = {e1 + 1.8u}
 .param e3 = {e2 + 1.5u}
 .param e4 = {e3 + 1.5u}
 .param e5 = {e4 + 1.5u}
-.param e6 = {e5 + 3.5u}
-.param e7 = {e6 + 2u}
-.csparam tstop = {e7 + 3.5u}
+.param e6 = {e5 + 3.3u}
+.param e7 = {e6 + 1.8u}
+.csparam tstop = {e7 + 3.3u}
 
 * edges of 10 ns except the two marked
 viset iset 0 pwl(0     50u

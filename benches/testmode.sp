@@ -1,7 +1,7 @@
 * VASHI test-mode bench: co-simulated step_ctrl and the on-chip test load
 
 * ==============================================================================
-* testmode.sp  one production step test from 7 us
+* testmode.sp  one production step test after start-up
 * ==============================================================================
 
 .param ten = 500n
@@ -14,10 +14,18 @@ bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 * Tester and controller
 * ------------------------------------------------------------------------------
 
-* reset released at 0.2 us; start covers the clock edge at 7.02 us
+* The test starts 1 us after the start-up of the step bench (2.4 us from en
+* at 1.98 V, 3.6 us at 1.8 V, 5 us at 1.62 V), and the run ends 2 us later,
+* past the longest count that the recovery row allows. step_ctrl raises
+* load_on on a clk edge by design, so the test runs at that one phase.
+.param tstart = {vdd > 1.9 ? 4u : vdd > 1.7 ? 5.2u : 6.5u}
+.csparam tstop = {tstart + 2u}
+
+* reset released at 0.2 us; start covers the clock edge 20 ns after tstart
 vrst   rstsrc   0 pwl(0 0 0.2u 0 0.201u {vdd})
 rrst   rstsrc   rst_n 50
-vstart startsrc 0 pwl(0 0 6.95u 0 6.951u {vdd} 7.05u {vdd} 7.051u 0)
+vstart startsrc 0 pwl(0 0 {tstart - 50n} 0 {tstart - 49n} {vdd} {tstart + 50n} {vdd}
++                     {tstart + 51n} 0)
 rstart startsrc start 50
 
 aadc  [clk rst_n start below above] [clk_d rst_d start_d below_d above_d] adc
@@ -46,7 +54,7 @@ rl_c7    c7       0 1meg
 .control
 set num_threads=1
 save vout load_on done flag overflow c0 c1 c2 c3 c4 c5 c6 c7 xdut.vref_lo xdut.vref_hi
-tran 0.5n 10u 0 2n
+tran 0.5n $&tstop 0 2n
 let vref_lo = v(xdut.vref_lo)
 let vref_hi = v(xdut.vref_hi)
 set wr_singlescale

@@ -11,7 +11,7 @@ COLUMNS = ["time", "vout", "vg", "iload"]
 
 # Each window closes at the end of its level, so the staircase in the deck
 # sets how long each load has to settle after its edge.
-MEASURE = 1.5e-6
+MEASURE = 1.0e-6
 SETTLED = 0.5e-6
 
 

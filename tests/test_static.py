@@ -147,8 +147,19 @@ def test_one_assist_column_missing(tmp_path):
 def test_unsettled_before_window(tmp_path):
     waveform = static_waveform([1e-3] * 7)
     time = waveform["time"]
-    waveform["vout"][(time > 20.2 * US) & (time < 20.3 * US)] = 1.15
-    assert failed(measure(tmp_path, waveform))
+    waveform["vout"][(time > 20.6 * US) & (time < 20.7 * US)] = 1.15
+    result = measure(tmp_path, waveform)
+    assert failed(result)
+    assert "before the 2mA window" in result.stderr
+
+
+@pytest.mark.parametrize("dip_at, ripple", [(20.85, 2), (21.15, 6), (21.9, 6)])
+def test_window_is_the_last_microsecond(tmp_path, dip_at, ripple):
+    # a 5 mV dip in the 2 mA level counts only inside its last 1 us
+    waveform = static_waveform([1e-3] * 7)
+    time = waveform["time"]
+    waveform["vout"][(time > dip_at * US) & (time < (dip_at + 0.02) * US)] = 1.204
+    assert figures(measure(tmp_path, waveform))["ripple_2m_mv"] == pytest.approx(ripple, abs=0.05)
 
 
 def test_single_level(tmp_path):
