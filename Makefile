@@ -108,11 +108,11 @@ model-records: deps
 
 .PHONY: datasheet
 
-# table and curves from the sign-off's run folders; RUN and MODEL_RUN name them
-RUN        ?= build/signoff/vashi
-MODEL_RUN  ?= $(RUN)
-RUN_LABEL  ?= the sign-off run in $(RUN)
+# tables, curves and README results from the run folders in RUNS; MODEL_RUN
+# names another run of the model, logic and flow benches
+RUNS       ?= build/signoff
+RUN_LABEL  ?= the sign-off run in $(RUNS)
 datasheet:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) doc/datasheet.py $(RUN) --model $(MODEL_RUN) --label "$(RUN_LABEL)" \
-	    --model-label "$(or $(MODEL_LABEL),$(RUN_LABEL))"
+	$(PYTHON) doc/datasheet.py $(RUNS) --label "$(RUN_LABEL)" \
+	    $(if $(MODEL_RUN),--model $(MODEL_RUN) --model-label "$(or $(MODEL_LABEL),$(RUN_LABEL))")

@@ -10,16 +10,17 @@ VASHI is a hard-macro low-dropout regulator that holds 1.20 V from a 1.62 to 1.9
 transceiver, and a production tester checks it through a test mode that applies an on-chip load step and reads
 back a settling count.
 
-The pass device is a pfet_01v8, 7.5 mm wide at L = 0.18 um, whose gate (vg) is a high-impedance node. A
-cap_mim_m3_1 capacitor Cc of 151 pF couples the gate to the output, so a droop on vout is copied onto vg with the
-ratio eta = Cc/(Cc+Cg) and the pass current rises within the load edge. Two pairs of auto-zeroed inverter
-comparators watch the thresholds VrefH (1.21 V) and VrefL (1.19 V) of a 20 mV dead zone. Within each pair the two
-comparators are interleaved on the clock, so one decided comparator is always live. A current-steering charge pump
-moves the gate between comparator events. Its current follows the pass current through a replica of the pass
-device (about Ipass/20 down and Ipass/10 up, limited to about 60 uA down and 48 uA up), so that each event stays
-inside the dead zone at every load. A start-up latch gives the full down current from enable until the output
-first reaches the dead zone, and a start clamp holds the output near ground until the pass current is established.
-The loop is bang-bang, so its stability is shown by settling in transient rather than by a loop-gain run.
+The pass device is a pfet_01v8, 7.5 mm wide at L = 0.18 um, whose gate (vg) is a high-impedance node. A cap_mim_m3_1
+capacitor Cc of 151 pF couples the gate to the output, so a droop on vout is copied onto vg with the ratio eta =
+Cc/(Cc+Cg) and the pass current rises within the load edge. Two pairs of auto-zeroed inverter comparators watch the
+thresholds VrefH (1.21 V) and VrefL (1.19 V) of a 20 mV dead zone. Within each pair the two comparators are
+interleaved on the clock, so one decided comparator is always live. A current-steering charge pump moves the gate
+between comparator events. Its current follows the pass current through a replica of the pass device, about Ipass/20
+down and Ipass/10 up, so that each event stays inside the dead zone at every load. With the replica at its full-load
+gate level the drawn pump gives 55.2, 43.1 and 68.2 uA down and 45.1, 33.2 and 57.1 uA up at tt, ss_cold and ff_hot
+(section 4). A start-up latch gives the full down current from enable until the output first reaches the dead zone,
+and a start clamp holds the output near ground until the pass current is established. The loop is bang-bang, so its
+stability is shown by settling in transient rather than by a loop-gain run.
 
 .. code-block:: text
 
@@ -139,15 +140,16 @@ fixed seeds at each corner.
      - 125
      - low
 
-The table below gives every row of the specification and of the project, with its limit and its figure at each
-corner. The last column names the netlist and the run. The CI run of 5914b3c is one run of ``.ci/run`` on a clean
-clone of that commit, which took 2,936 s and gave SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for the
-whole macro, with every failing row listed in ``signoff/pending``. "Extracted core" means the whole circuit with the three
-drawn blocks from their extracted layouts (capacitance only) and the other blocks from their schematics. Note that
-signoff marks these mixed runs "on the schematic" in its own table. "Extracted layout" means the drawn blocks alone.
-A threshold-error cell gives the mean less and plus three sigma over the 30 samples, and a cell with several runs
-(enable phases) gives their range. A row marked unmet stands in ``signoff/pending``, and a stretch row gates
-nothing.
+The table below gives every row of the specification and of the project, with its limit, its figure at each
+corner and its status. The last column names the netlist and the run. The CI run of 5914b3c is one run of
+``.ci/run`` on a clean clone of that commit, which took 2,936 s and gave SIGNOFF PASS for the three drawn blocks and
+SIGNOFF OPEN for the whole macro, with every failing row listed in ``signoff/pending``. "Extracted core" means the
+whole circuit with the three drawn blocks from their extracted layouts (capacitance only) and the other blocks from
+their schematics. Note that signoff marks these mixed runs "on the schematic" in its own table. "Extracted layout"
+means the drawn blocks alone. A threshold-error cell gives the mean less and plus three sigma over the 30 samples,
+and a cell with several runs (enable phases) gives their range. A row that is not met stands in
+``signoff/pending`` ("pending"), a stretch row gates nothing, and a row whose bench did not run in the named run is
+shown as not run.
 
 .. include:: datasheet/characteristics.rst
 
@@ -156,7 +158,12 @@ those rows.
 
 .. include:: datasheet/blocks.rst
 
-The step, release and static benches also print the figures below, which no row bounds.
+The row ``pump_up`` holds the up current to the plan's 50 uA within 35% at every corner. It was added after the
+run above, so the table shows it as not run. In ``signoff run signoff/charge_pump.toml`` on commit 1e9bfeb
+(extracted pump) it gave 45.1, 33.2 and 57.1 uA at tt, ss_cold and ff_hot, so ss_cold is 0.7 uA above its limit,
+and ``pump_down`` repeated the figures above.
+
+The benches of the macro also print the figures below, which no row bounds.
 
 .. include:: datasheet/figures.rst
 
@@ -169,10 +176,16 @@ periods until the output re-enters the dead zone, seen as ``below`` falling afte
 two-flop synchroniser, and the count starts two periods late, so the count is the number of whole clock periods
 from the edge of ``load_on`` to the fall of ``below``. The flag stays armed for a hold of eight periods after
 re-entry, which covers the pump's overrun, and then ``load_on`` falls. ``done`` rises one period later, when the
-flag is through its synchroniser. ``above`` sets the flag asynchronously while a
-test is armed, so a trip of the upper comparator shorter than a clock period is still caught. The flag is frozen
-one period before ``load_on`` falls, so the overshoot of the release never sets it. The count saturates at 255
-with ``overflow``.
+flag is through its synchroniser. ``above`` sets the flag asynchronously while a test is armed, so a trip of the
+upper comparator shorter than a clock period is still caught. The flag is frozen one period before ``load_on``
+falls, so the overshoot of the release never sets it. The count saturates at 255 with ``overflow``.
+
+A ``start`` during a running test clears the count and the flag and counts again from the restart, while ``load_on``
+stays high, so no new load edge is applied. A restart during the settling counts the periods from the restart to the
+fall of ``below``. A restart during the hold comes after ``below`` has already fallen, so the count then ends only
+at the next rise and fall of ``below``, which is the next down event of the settled loop itself and measures no
+settling. Such events are normally further apart than 255 periods, so the count then stops at 255 with ``overflow``
+set, although the output never left the dead zone.
 
 The controller has the ports below.
 
@@ -206,7 +219,7 @@ The controller has the ports below.
      - whole clock periods from load_on's edge to re-entry into the dead zone
    * - overflow
      - output
-     - the count reached 255 without re-entry
+     - the count reached 255 before ``below`` rose and fell after the (re)start
    * - flag
      - output
      - the upper comparator tripped during the test
@@ -270,18 +283,27 @@ points after their decision delays, and each is masked for its own phase. The pu
 through fitted ratios, limits and floors, and the test load has its fitted current and edge.
 
 The model bench (``model/bench.py``) fits these parameters at each corner from short runs of the blocks, with the
-drawn blocks from their extracted layouts, and then runs the model's step and its own transistor step of the whole
-circuit. The figures below come from that bench. The row ``model_undershoot`` bounds the model's undershoot less the
-transistors' within 25 mV at every corner. The typical parameters used by the controller's bench are committed in
-``model/params/tt/vashi_params.svh`` and are written by ``make model-params``.
+drawn blocks from their extracted layouts. The pump is fitted on a staircase of held gate levels from 10 uA to
+10 mA of pass current, which dwells 500 to 800 ns at the levels below 0.35 mA because the replica mirror settles
+slowly there, and the fit weighs each level by its relative error down to 0.5 uA. The bench then runs the model and
+a transistor run of its own of the whole circuit with the same load: a 0.5 to 10 mA step at 6.0 us, as soon as the
+output has settled at ss_cold, and a release to 50 uA at 6.8 us. The figures below come from that bench. Two
+figures are compared with the transistors. The row ``model_undershoot`` bounds the model's undershoot less the
+transistors' within 25 mV at every corner. The margin below VrefH 3 us after the release is printed for both, and
+no row bounds it. The row ``model_coupling`` holds the coupling ratio that the bench fits from its own coupling run
+to at least 0.85, so a slip in Cc reaches a figure of the model itself. The typical parameters used by the
+controller's bench are committed in ``model/params/tt/vashi_params.svh`` and are written by ``make model-params``.
 
 .. include:: datasheet/model.rst
 
-The model's recovery is 7 to 42 ns longer than the transistors'. In the CI run of 5914b3c at tt the model rested
-7.6 mV lower before the step, and it has no tap kick (section 8), which in the transistors pulled vref_lo down by
-9.8 mV during the recovery. The records that are too long for CI (ripple over 40 us at each static load, a
-spectrum at 50 uA and a slow supply sweep) were run on the model with the committed typical parameters, which
-equal the tt fit of that CI run, and are in ``doc/model-records.rst``.
+In the ``signoff sim`` runs of the model bench at tt and ss_cold of commit 1e9bfeb (extracted core), the model's
+undershoot was 2.1 and 3.5 mV above the transistors' and its release margin 34.9 and 29.4 mV below. After the
+release the model peaks about 12 mV higher and then falls about 9% slower, because its fitted up current at 30 to 50
+uA of pass current is 6 to 12% below the pump's. The rest of the difference is the tap kick of section 8, which the
+model does not have and which lifts the transistors' vref_hi by about 11 mV 3 us after the release at tt. The
+records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep over
+5 ms) run on the model with the committed typical parameters, which equal the tt fit, and are in ``doc/model-
+records.rst``.
 
 8. Limits not met
 =================
@@ -315,14 +337,16 @@ device and Cc were simulated, with the ff_hot undershoot below.
 These were pass-stage runs outside CI (schematic, gate floating from its 0.5 mA operating point). The lever left is
 an extra gate charge of about 7 pC within the first 20 ns of the droop, which changes the architecture.
 
-**Release to the minimum load.** After a release from 10 mA to 50 uA the output is still 168 to 200 mV above
-VrefH 3 us later (release bench, CI run of 5914b3c), because with the pass device carrying only the load the output
-can only fall at about I_up/Cc. Two switched boosts of the up current were simulated and removed, because the
-output then fell through the dead zone. A tapered up current is needed.
+**Release to the minimum load.** After a release from 10 mA to 50 uA the output is still 168 to 200 mV above VrefH 3
+us later (release bench, CI run of 5914b3c), because with the pass device carrying only the load the output can only
+fall at about I_up/Cc. The up current cannot simply be raised, because by charge balance an up current of I_L
+Cc/(C_L + Cc), about 21 uA at 50 uA, already turns the pass device off. Two switched boosts of the up current were
+simulated and removed, because the output then fell through the dead zone. A tapered up current is needed.
 
-**Reference tap deviation.** The taps move by 8.0 to 13.6 mV through the step and release against the project's
-2 mV, because the comparators' input capacitors draw about 1 uA from each tap while the output is far off, through
-the ladder's 17 kohm. The thresholds move with them, which the step's figures above already contain.
+**Reference tap deviation.** The taps move by 8.0 to 13.6 mV through the step and release against the project's 2
+mV, because the comparators' input capacitors draw about 1 uA from each tap while the output is far off, through the
+ladder's Thevenin resistance of 17 kohm at vref_hi and 25 kohm at vref_lo. The thresholds move with them, which the
+step's figures above already contain.
 
 Two budgets of the plan are also exceeded by the extracted phase generator in the phases bench of the CI run of
 5914b3c: its auto-zero pulse is 14.0 to 26.4 ns against 15 to 20 ns, and it draws 13.2 uA at ff_hot against
@@ -333,9 +357,9 @@ Two budgets of the plan are also exceeded by the extracted phase generator in th
 
 ngspice has no periodic noise analysis, so the noise of this clocked loop is not simulated. The figures below are
 estimates from ``.noise`` runs of the noise bench (``benches/noise.sp``, ``signoff sim`` of commit 0a3132b at the
-three corners outside CI, schematic), integrated from 10 Hz to 100 kHz. They are the noise that the ladder lays on the upper
-threshold and the noise that the pass stage adds at 0.5 mA while its gate floats. Both are far below the 20 mV dead
-zone, so the output's spectrum is set by the loop's own pump events.
+three corners outside CI, schematic), integrated from 10 Hz to 100 kHz. They are the noise that the ladder lays on
+the upper threshold and the noise that the pass stage adds at 0.5 mA while its gate floats. Both are far below the
+20 mV dead zone, so the output's spectrum is set by the loop's own pump events.
 
 .. list-table::
    :header-rows: 1

@@ -21,8 +21,9 @@ export STEP_CTRL_SDC          = $(SDC_FILE)
 # ------------------------------------------------------------------------------
 
 # The RTL is read by Yosys's own frontend, because slang refuses the trip
-# flag's asynchronous set beside its reset. abc is left out, as it can hang in
-# a batch run without a terminal.
+# flag's asynchronous set beside its reset. -noabc drops abc only from
+# Yosys's generic synth passes. ORFS still maps onto the kit's cells with abc,
+# and run.sh sets TMPDIR=/tmp so that abc cannot hang there.
 export SYNTH_ARGS             = -noabc
 
 # ------------------------------------------------------------------------------

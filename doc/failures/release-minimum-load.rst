@@ -4,8 +4,18 @@ Slow release to the minimum load
 After a release from 10 mA to 50 uA the output rises about 300 mV. The pass device then carries only the load, and
 with its gate floating the output can only fall as fast as the up pump lifts vg against Cc, about I_up/Cc. At 50 uA
 the replica gives I_up of 5 to 7 uA, so the output falls at 24 to 48 mV/us and stays above the dead zone for several
-microseconds. The up current near re-entry must stay well under (Cc/C_L) x I_load, about 38 uA at this load, or the
-floating gate overruns the dead zone, so the pump's ratio cannot simply be raised.
+microseconds.
+
+The up current cannot simply be raised. While the gate floats, an up current Ir into vg is drawn mostly through Cc
+from C_L, and charge balance gives the pass current as
+
+.. code-block:: text
+
+   Ipass = I_L - Ir (1 + C_L/Cc)
+
+so an up current of I_L Cc/(C_L + Cc), about 21 uA at 50 uA with Cc of 151 pF, already turns the pass device off.
+Any up current beyond that bound rides Cc onto vout as a further fall, and near re-entry the floating gate then
+overruns the dead zone.
 
 Two boosts of the up current, switched by a continuous-time comparator on vout, were tried in schematic runs of the
 release bench and then removed:
@@ -26,10 +36,12 @@ release bench and then removed:
      - 3.00 us at tt, 3.18 us at ff_hot, over 3.5 us at ss_cold (``signoff sim`` of the release bench)
      - 1.12 V at tt
 
-With the boost on, the output falls at 115 to 130 mV/us, so the pass current drops to about half the load. When the
-boost stops, the floating gate can restore that current only after the output has fallen a further
-n Ut ln(2)/eta, and the dn pump of a few microamps at this load is too weak to stop it, so the output ends well
-below the dead zone. Any switched boost that is fast enough to return within 3 us leaves this shortfall. 
+Both boosts, with the replica's 5 to 7 uA beside them, lie near or above the 21 uA bound. With the boost on, the
+output falls at 115 to 130 mV/us, so by the same balance the pass current drops to about 4 to 10 uA, a fifth of the
+load or less. When the boost stops, the floating gate can restore the load current only after the output has fallen
+a further n Ut ln(I_L/Ipass)/eta, and the dn pump of a few microamps at this load is too weak to stop it, so the
+output ends well below the dead zone. Any switched boost that is fast enough to return within 3 us leaves this
+shortfall.
 
 A third attempt doubled the up gain branch (``xmpxu`` and ``xmpyu`` of four copies), so that the up current is
 about Ipass/5 below its limit. It was run in a copy of commit 824b7d2 by ``signoff sim`` of the release bench at tt

@@ -1,12 +1,13 @@
 Reference taps kicked by the comparators
 ========================================
 
-Each comparator's 100 fF input capacitor moves its plate from vout to the tap at the start of every auto-zero,
-so it takes C_in x (tap - vout) from the tap twice a clock period. While the output is far from the dead zone,
-during a load step, its release or start-up, the four comparators on a tap draw about 1 uA from it. The tap's
-source is the ladder, whose Thevenin resistance is about 17 kohm (four units above vref_hi, 121 below), so the
-taps move by the product. In the CI run of commit 796bf7c (step bench, extracted core) the largest move from 1 us
-before the step to the end of the run was 10.6 mV at tt, 8.0 mV at ss_cold and 13.6 mV at ff_hot.
+Each comparator's 100 fF input capacitor moves its plate from vout to the tap at the start of every auto-zero, so it
+takes C_in x (tap - vout) from the tap twice a clock period. While the output is far from the dead zone, during a
+load step, its release or start-up, the four comparators on a tap draw about 1 uA from it. The tap's source is the
+ladder of 4.4 kohm units, whose Thevenin resistance is about 17 kohm at vref_hi (4 units above, 121 below) and 25
+kohm at vref_lo (6 above, 119 below), so the taps move by the product. In the CI run of commit 796bf7c (step bench,
+extracted core) the largest move from 1 us before the step to the end of the run was 10.6 mV at tt, 8.0 mV at
+ss_cold and 13.6 mV at ff_hot.
 
 Three repairs were simulated, each in a copy of commit 824b7d2 with only ``circuits/ref_ladder.spice`` changed, by
 ``signoff sim`` of the step bench at tt on the extracted core. None was kept.

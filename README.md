@@ -9,10 +9,11 @@ gate to the output, so a droop on vout is copied onto vg with the ratio eta = Cc
 within the load edge. This AC-coupled high-impedance (ACHZ) gate loop is bang-bang and event-driven. Two
 time-interleaved, auto-zeroed inverter comparators watch each threshold of a 20 mV dead zone around 1.2 V, and a
 current-steering charge pump moves the gate between events. The pump current follows the pass current through a
-replica of the pass device (about Ipass/20 down and Ipass/10 up, limited to 60 uA down and 48 uA up), and a
-start-up latch gives the full down current and a boost of about 40 uA from enable until the output first reaches
-the dead zone. A start clamp holds the output near ground from enable until the pass current passes about 150 uA,
-so that the first fall of vg cannot pull the unpowered output below ground through Cc.
+replica of the pass device, about Ipass/20 down and Ipass/10 up, and is limited to 55.2, 43.1 and 68.2 uA down and
+45.1, 33.2 and 57.1 uA up at tt, ss_cold and ff_hot. A start-up latch gives the full down current and a boost of
+about 40 uA from enable until the output first reaches the dead zone. A start clamp holds the output near ground
+from enable until the pass current passes about 150 uA, so that the first fall of vg cannot pull the unpowered
+output below ground through Cc.
 
 ## 1. Block diagram
 
@@ -32,22 +33,68 @@ together.
  step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
 ```
 
-The core (`cmp_pair`, `phase_gen` and `charge_pump`) is drawn by the klayout.db scripts in `layout/`, one a
-block, with the few shared drawing helpers of `layout/draw.py`. The two comparators of each pair are mirrored about
-a common axis, with identical placement of their input capacitors, reset switches and first stages. The pump's
-mirror arrays are interdigitated with dummies at their ends, and the replica sits beside its cascode. The pictures
-below are made by `make png` from the built GDS.
+## 2. Results
 
-| Block       | Area (um2) | Picture                      |
-|-------------|------------|------------------------------|
-| cmp_pair    | 976        | `doc/layout/cmp_pair.png`    |
-| phase_gen   | 1,335      | `doc/layout/phase_gen.png`   |
-| charge_pump | 8,069      | `doc/layout/charge_pump.png` |
+<!-- results: written by doc/datasheet.py, not by hand -->
+This table is written by `doc/datasheet.py` from the same sign-off run folders as the datasheet.
+It gives every row of the macro and of its drawn blocks with its limit, its figure at each corner
+and its status, and names the netlist and the run of each figure.
 
-The pass device, Cc, ladder, test load and start clamp stay schematic, with the estimated wire loads of
-`doc/conventions.rst`.
+| Row                      | Limit           | tt                   | ss_cold        | ff_hot                 | Status           | Netlist and run                             |
+|--------------------------|-----------------|----------------------|----------------|------------------------|------------------|---------------------------------------------|
+| static_low               | at least 1.17 V | 1.195                | 1.195          | 1.196                  | met              | extracted core, CI run of 5914b3c           |
+| static_high              | at most 1.23 V  | 1.198                | 1.203          | 1.205                  | met              | extracted core, CI run of 5914b3c           |
+| ripple                   | at most 30 mV   | 0.5348               | 6.034          | 0.4011                 | met              | extracted core, CI run of 5914b3c           |
+| undershoot               | at most 200 mV  | 194.9                | 156.4          | 241.5                  | not met, pending | extracted core, CI run of 5914b3c           |
+| recovery                 | at most 1000 ns | 524.9                | 614.4          | 474.6                  | met              | extracted core, CI run of 5914b3c           |
+| quiescent                | at most 140 uA  | 48.05                | --             | --                     | met              | extracted core, CI run of 5914b3c           |
+| threshold_error          | -10 to 10 mV    | 2.119 to 3.739       | 1.141 to 2.414 | 3.866 to 6.893         | met              | extracted layout, CI run of 5914b3c         |
+| test_count               | -1 to 1 counts  | -0.2258              | 0.001352       | 0.1313                 | met              | extracted core, CI run of 5914b3c           |
+| coupling                 | at least 0.85   | 0.9529               | 0.9566         | 0.9482                 | met              | schematic, CI run of 5914b3c                |
+| function_typical         | at most 30 mV   | 6.399                | --             | --                     | met              | extracted core, CI run of 5914b3c           |
+| function                 | at most 30 mV   | 6.399                | 5.725          | 12.6                   | met              | extracted core, CI run of 5914b3c           |
+| startup                  | at most 10 us   | 3.583                | 4.95           | 2.354                  | met              | extracted core, CI run of 5914b3c           |
+| settling                 | at most 30 mV   | 0.0206               | 0.8703         | 18.8                   | met              | extracted core, CI run of 5914b3c           |
+| model_undershoot         | -25 to 25 mV    | 1.769                | 3.518          | -4.044                 | met              | model and extracted core, CI run of 5914b3c |
+| logic_bench              | at most 0       | 0                    | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
+| logic_checks             | at least 1      | 786                  | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
+| logic_reset              | at most 0       | 0                    | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
+| flow_route               | at most 0       | 0                    | --             | --                     | met              | routed controller, CI run of 5914b3c        |
+| flow_setup               | at least 0 ns   | 9.399                | --             | --                     | met              | routed controller, CI run of 5914b3c        |
+| flow_hold                | at least 0 ns   | 0.165                | --             | --                     | met              | routed controller, CI run of 5914b3c        |
+| undershoot_stretch       | at most 120 mV  | 194.9                | --             | --                     | stretch, not met | extracted core, CI run of 5914b3c           |
+| recovery_stretch         | at most 500 ns  | 524.9                | --             | --                     | stretch, not met | extracted core, CI run of 5914b3c           |
+| release_minimum_load     | at least 0 mV   | -185.2               | -167.5         | -200.4                 | not met, pending | extracted core, CI run of 5914b3c           |
+| hold_pulses              | at most 0       | 0                    | 0              | 0                      | met              | extracted layout, CI run of 5914b3c         |
+| enable_phase             | at most 10 us   | 3.582 to 3.584       | 4.95 to 4.951  | 2.353 to 2.355         | met              | extracted core, CI run of 5914b3c           |
+| ripple_margin            | at most 20 mV   | 0.5348               | 6.034          | 0.4011                 | met              | extracted core, CI run of 5914b3c           |
+| startup_floor            | at least -0.1 V | -0.03274             | -0.03044       | -0.005773              | met              | extracted core, CI run of 5914b3c           |
+| startup_floor_phase      | at least -0.1 V | -0.03275 to -0.03273 | -0.03044       | -0.005855 to -0.005759 | met              | extracted core, CI run of 5914b3c           |
+| model_coupling           | at least 0.85   | 0.9529               | 0.9566         | 0.9482                 | met              | model and extracted core, CI run of 5914b3c |
+| tap_deviation            | at most 2 mV    | 10.57                | 8.015          | 13.64                  | not met, pending | extracted core, CI run of 5914b3c           |
+| charge_pump pump_down    | at least 30 uA  | 55.18                | 43.14          | 68.25                  | met              | extracted layout, CI run of 5914b3c         |
+| charge_pump pump_up      | 32.5 to 67.5 uA | not run              | not run        | not run                | not run          | extracted layout, CI run of 5914b3c         |
+| cmp_pair threshold_error | -10 to 10 mV    | 2.352                | 1.613          | 6.112                  | met              | extracted layout, CI run of 5914b3c         |
+| phase_gen phase_gap      | at least 1 ns   | 5.498                | 7.899          | 4.335                  | met              | extracted layout, CI run of 5914b3c         |
+<!-- end of results -->
 
-## 2. Ports
+The figures above come from the CI run of 5914b3c. `make datasheet` writes the table from the sign-off's run folders
+(`build/signoff/NAME/`, one for each configuration), together with the datasheet, `doc/datasheet.rst`, which also
+gives the electrical characteristics, the test mode, the main curves, the layout and what is estimated. "Extracted
+core" means the whole circuit with the three drawn blocks from their extracted layouts (capacitance only) and the
+other blocks from their schematics, which signoff labels "on the schematic" in its own tables. "Extracted layout"
+means a drawn block alone. The row `pump_up` came after that run. A `signoff run` of the charge pump's configuration
+on commit 1e9bfeb gave 45.1, 33.2 and 57.1 uA at tt, ss_cold and ff_hot.
+
+Three rows are not met and stand in `signoff/pending`, each after three recorded attempts. The undershoot at ff_hot
+is 241.5 mV against 200 mV (`doc/failures/pass-gate-swing.rst`). After a release from 10 mA to 50 uA the output is
+still 168 to 200 mV above VrefH 3 us later (`doc/failures/release-minimum-load.rst`). The reference taps move by
+8.0 to 13.6 mV through the step and release against the project's 2 mV (`doc/failures/tap-kick.rst`). Two budgets
+of the plan for the extracted phase generator and mismatch runs of the hold bench are also listed there. Each
+block's shortest bench was also run at the crossing corners outside CI (`doc/crossings.rst`), and the records that
+are too long for CI run on the model (`doc/model-records.rst`).
+
+## 3. Ports
 
 The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin.
 
@@ -63,23 +110,24 @@ The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin
 | above   | output    | vout above VrefH (1.21 V), to `step_ctrl`            |
 | below   | output    | vout below VrefL (1.19 V), to `step_ctrl`            |
 
-## 3. Results
+## 4. Layout
 
-The datasheet, `doc/datasheet.rst`, gives the electrical characteristics with every row of the specification and
-of the project, its limit, its figure at each corner, the netlist it comes from (model, schematic, extracted core
-or extracted layout) and the run that made it. It also describes the test mode, shows the main curves and the
-layout, and states what is not met and what is estimated. Its table and curves are written by `doc/datasheet.py`
-from the sign-off's own run folders (`make datasheet`).
+The core (`cmp_pair`, `phase_gen` and `charge_pump`) is drawn by the klayout.db scripts in `layout/`, one a
+block, with the few shared drawing helpers of `layout/draw.py`. The two comparators of each pair are mirrored about
+a common axis, with identical placement of their input capacitors, reset switches and first stages. The pump's
+mirror arrays are interdigitated with dummies at their ends, and the replica sits beside its cascode. The pictures
+below are made by `make png` from the built GDS.
 
-Three rows are not met and stand in `signoff/pending`, each after three recorded attempts. The undershoot at ff_hot
-is 241.5 mV against 200 mV (`doc/failures/pass-gate-swing.rst`). After a release from 10 mA to 50 uA the output is
-still 168 to 200 mV above VrefH 3 us later (`doc/failures/release-minimum-load.rst`). The reference taps move by
-8.0 to 13.6 mV through the step and release against the project's 2 mV (`doc/failures/tap-kick.rst`). Two budgets
-of the plan for the extracted phase generator and mismatch runs of the hold bench are also listed there. Each
-block's shortest bench was also run at the crossing corners outside CI (`doc/crossings.rst`), and the records that
-are too long for CI run on the model (`doc/model-records.rst`).
+| Block       | Area (um2) | Picture                      |
+|-------------|------------|------------------------------|
+| cmp_pair    | 976        | `doc/layout/cmp_pair.png`    |
+| phase_gen   | 1,335      | `doc/layout/phase_gen.png`   |
+| charge_pump | 8,069      | `doc/layout/charge_pump.png` |
 
-## 4. Tools and commands
+The pass device, Cc, ladder, test load and start clamp stay schematic, with the estimated wire loads of
+`doc/conventions.rst`.
+
+## 5. Tools and commands
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs the benches of each
 configuration in `signoff/` at every corner and holds each figure to the specification, and for the drawn blocks
@@ -91,22 +139,22 @@ scipy and pytest (and matplotlib for the datasheet's curves), and a Python with 
 scripts (`$PYTHON_EXE` where it is set). The make targets install the Python packages, and `.ci/run` installs the other
 tools with apt or pip where they are missing.
 
-| Command          | What it does                                                                          |
-|------------------|---------------------------------------------------------------------------------------|
-| `make build`     | builds the controller library and writes `build/gds/CELL.gds` for each drawn block   |
-| `make test`      | installs the Python packages, builds the controller library, runs the pytest suite   |
-| `make signoff`   | runs `signoff run` on each configuration in `signoff/`                               |
-| `make png`       | writes the layout pictures in `doc/layout/` from the built GDS                        |
-| `make crossings` | runs each block's shortest bench at the crossing corners, outside CI                  |
-| `make model-params` | fits the model at tt and writes its committed parameters                           |
-| `make model-records` | runs the records too long for CI on the model                                    |
-| `make flow`      | runs the controller through the stock OpenROAD flow into `build/flow`                |
-| `make datasheet` | writes the datasheet's table and curves from the sign-off's run folders              |
+| Command              | What it does                                                                                      |
+|----------------------|---------------------------------------------------------------------------------------------------|
+| `make build`         | builds the controller library and writes `build/gds/CELL.gds` for each drawn block                |
+| `make test`          | installs the Python packages, builds the controller library, runs the pytest suite                |
+| `make signoff`       | runs `signoff run` on each configuration in `signoff/`                                            |
+| `make png`           | writes the layout pictures in `doc/layout/` from the built GDS                                    |
+| `make crossings`     | runs each block's shortest bench at the crossing corners, outside CI                              |
+| `make model-params`  | fits the model at tt and writes its committed parameters                                          |
+| `make model-records` | runs the 5 ms records on the model and writes `doc/model-records.rst`, outside CI                 |
+| `make flow`          | runs the controller through the stock OpenROAD flow into `build/flow`                             |
+| `make datasheet`     | writes the datasheet's tables and curves and the README's results from the sign-off's run folders |
 
 `.ci/run` is what CI runs on a clean clone: it installs the tools, builds everything from source, runs `make test`,
 prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`.
 
-## 5. Contents
+## 6. Contents
 
 | Folder       | Contents                                                                       |
 |--------------|--------------------------------------------------------------------------------|
