@@ -16,11 +16,17 @@ rtaplo taplosrc ref_lo 25k
 ctaplo ref_lo 0 3.3p
 cw_ref_lo ref_lo 0 20f
 
-* 10 mV inside both thresholds, 7.5 mV inside the lower and the upper, then
-* 10 mV above the upper and below the lower
-vhold  holdsrc 0 pwl(0 1.200 2.2u 1.200 2.25u 1.1975 4.25u 1.1975 4.3u 1.2025 6.3u 1.2025
+* 10 mV inside both thresholds, then near each threshold, then 10 mV above the
+* upper and below the lower
+vhold  holdsrc 0 pwl(0 1.200 2.2u 1.200 2.25u 1.195 4.25u 1.195 4.3u 1.205 6.3u 1.205
 +                    6.35u 1.220 8.35u 1.220 8.4u 1.180 10.4u 1.180)
-rhold  holdsrc in 1
+
+* The near holds sit 5 mV inside each threshold, and 7.5 mV at 125 C, where
+* the pairs' own trip lies about 4.4 mV inside the zone (offset bench), so
+* that a decision there is false at every corner.
+vnear  nearshape 0 pwl(0 0 2.2u 0 2.25u 1 4.25u 1 4.3u -1 6.3u -1 6.35u 0)
+bnear  heldsrc holdsrc v = v(nearshape) * (temper > 100 ? 2.5m : 0)
+rhold  heldsrc in 1
 cout   in 0 200p
 
 * both pairs as in the whole circuit

@@ -10,10 +10,10 @@ from common import MeasureError, data_file, emit, read_table, run
 COLUMNS = ["time", "in", "above", "below"]
 
 # input levels of the holds (V) and the band that counts as held; the inside
-# holds sit in the middle of the zone and 7.5 mV inside each threshold. The
-# near holds stay clear of the pairs' own trip point, which lies up to about
-# 7 mV above the tap at ff_hot (offset bench), so a decision there is false.
-INSIDE = (1.200, 1.1975, 1.2025)
+# holds sit in the middle of the zone and near each threshold, 5 mV inside it
+# or 7.5 mV at 125 C, where the pairs' own trip lies further inside
+MIDDLE = 1.200
+NEAR = ((1.195, 1.1975), (1.205, 1.2025))
 ABOVE = 1.220
 BELOW = 1.180
 BAND = 0.001
@@ -63,12 +63,14 @@ def count(wave):
     vin = wave["in"]
 
     parts = {"inside_pulses": 0, "above_drops": 0, "below_drops": 0, "other_pulses": 0}
-    levels = [("inside", value) for value in INSIDE] + [("above", ABOVE), ("below", BELOW)]
+    levels = [("inside", (MIDDLE,))] + [("inside", near) for near in NEAR]
+    levels += [("above", (ABOVE,)), ("below", (BELOW,))]
     spans = {"inside": [], "above": [], "below": []}
-    for name, value in levels:
-        held = windows(time, np.abs(vin - value) < BAND)
+    for name, values in levels:
+        held = [span for value in values for span in windows(time, np.abs(vin - value) < BAND)]
         if not held:
-            raise MeasureError(f"input never holds {value:.4f} V")
+            choices = " or ".join(f"{value:.4f}" for value in values)
+            raise MeasureError(f"input never holds {choices} V")
         spans[name] += held
 
     for start, end in spans["inside"]:

@@ -19,11 +19,12 @@ import hold  # noqa: E402
 SUPPLY = 1.8
 
 
-def clean_wave():
+def clean_wave(near=0.005):
     """Hold bench output of an ideal pair, deciding 60 ns after each input change."""
     time = np.arange(0, 10.4e-6, 0.5e-9)
+    low, high = 1.19 + near, 1.21 - near
     vin = np.interp(time, [0, 2.2e-6, 2.25e-6, 4.25e-6, 4.3e-6, 6.3e-6, 6.35e-6, 8.35e-6, 8.4e-6, 10.4e-6],
-                    [1.200, 1.200, 1.1975, 1.1975, 1.2025, 1.2025, 1.220, 1.220, 1.180, 1.180])
+                    [1.200, 1.200, low, low, high, high, 1.220, 1.220, 1.180, 1.180])
     late = np.interp(time - 60e-9, time, vin)
     above = np.where(late > 1.21, SUPPLY, 0.0)
     below = np.where(late < 1.19, SUPPLY, 0.0)
@@ -46,8 +47,9 @@ def run(path):
     return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
 
 
-def test_clean_hold_counts_zero(tmp_path):
-    result = run(save(clean_wave(), tmp_path / "hold.dat"))
+@pytest.mark.parametrize("near", [0.005, 0.0075])
+def test_clean_hold_counts_zero(tmp_path, near):
+    result = run(save(clean_wave(near), tmp_path / "hold.dat"))
     assert result.returncode == 0, result.stderr
     assert "false_pulses = 0" in result.stdout
 
@@ -78,9 +80,15 @@ def test_one_nanosecond_pulse_counts():
 
 def test_missing_hold_level_fails():
     wave = clean_wave()
-    wave["in"] = np.where(np.abs(wave["in"] - 1.2025) < 0.001, 1.200, wave["in"])
-    with pytest.raises(hold.MeasureError, match="never holds 1.2025 V"):
+    wave["in"] = np.where(np.abs(wave["in"] - 1.205) < 0.001, 1.200, wave["in"])
+    with pytest.raises(hold.MeasureError, match="never holds 1.2050 or 1.2025 V"):
         hold.count(wave)
+
+
+def test_near_hold_at_the_hot_level_counts_its_pulse():
+    wave = clean_wave(0.0075)
+    pulse(wave, "below", 3.2e-6, 2e-9, SUPPLY)
+    assert hold.count(wave)["inside_pulses"] == 1
 
 
 def test_pulse_before_the_first_microsecond_is_start_up():
