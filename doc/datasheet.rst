@@ -263,7 +263,7 @@ and, for the model, on the model fitted at each corner.
 
 .. figure:: layout/cmp_pair.png
 
-   Drawn comparator pair, 976 um2. The two comparators are mirrored about a common axis.
+   Drawn comparator pair, 1,249 um2. The two comparators are mirrored about a common axis.
 
 .. figure:: layout/phase_gen.png
 

@@ -120,7 +120,7 @@ below are made by `make png` from the built GDS.
 
 | Block       | Area (um2) | Picture                      |
 |-------------|------------|------------------------------|
-| cmp_pair    | 976        | `doc/layout/cmp_pair.png`    |
+| cmp_pair    | 1,249      | `doc/layout/cmp_pair.png`    |
 | phase_gen   | 1,335      | `doc/layout/phase_gen.png`   |
 | charge_pump | 8,069      | `doc/layout/charge_pump.png` |
 
