@@ -5,7 +5,7 @@
 * ==============================================================================
 
 * en rises at ten, which the row steps across one clock period
-.param ten = 500n
+.param ten = 100n
 .include ldo_rig.inc
 
 * test load off
@@ -18,7 +18,16 @@ bload vout 0 i = 0.5m * min(1, max(v(vout), 0) / 0.2)
 .control
 set num_threads=1
 save vout en xdut.vref_lo xdut.vref_hi
-tran 0.5n 6.5u 0 2n
+
+* The run ends 1.2 us after the output first reaches 1.185 V, which leaves
+* the measure that long to see it stay in the static band.
+stop when v(vout) > 1.185
+tran 0.5n 8u 0 2n
+let reached = time[length(time) - 1]
+let stop_at = reached + 1.2u
+delete all
+stop when time > $&stop_at
+resume
 let vref_lo = v(xdut.vref_lo)
 let vref_hi = v(xdut.vref_hi)
 set wr_singlescale
