@@ -15,18 +15,21 @@ rlon lonsrc load_on 50
 * Load
 * ------------------------------------------------------------------------------
 
-* Each level is measured over its last 1 us. The 50 uA level ends once the
-* light-load start-up has settled (8 us at 1.98 V, 9.5 us at 1.8 V, 10 us at
-* 1.62 V). Later levels last as long as their step takes to settle at ff_hot
-* (1.5 us from 50 uA, 0.8 us from 0.1 mA, 0.5 us from 0.2 mA, 0.3 us above)
-* with margin for the slower corners, plus the window.
+* Each level is measured over its last 1 us, after 0.5 us inside the static
+* band. The 50 uA level ends once the light-load start-up has settled (8 us
+* at 1.98 V, 9.5 us at 1.8 V, 10 us at 1.62 V). At tt and ff_hot the output
+* is back in the band 0.76, 0.48, 0.32, 0.24, 0.11 and 0.08 us after the steps
+* from 50 uA, 0.1, 0.2, 0.5, 2 and 5 mA, and back in the dead zone by 1.21,
+* 0.74, 0.44, 0.30, 0.16 and 0.14 us. Each level allows a third more than
+* these for ss_cold, then 0.5 us in the band and the window after the band
+* return, or the window alone after the dead-zone return, whichever ends later.
 .param t1 = {vdd > 1.9 ? 8u : vdd > 1.7 ? 9.5u : 10u}
-.param t2 = {t1 + 2.5u}
-.param t3 = {t2 + 2u}
-.param t4 = {t3 + 1.8u}
-.param t5 = {t4 + 1.6u}
-.param t6 = {t5 + 1.6u}
-.csparam tstop = {t6 + 1.6u}
+.param t2 = {t1 + 2.7u}
+.param t3 = {t2 + 2.2u}
+.param t4 = {t3 + 2u}
+.param t5 = {t4 + 1.9u}
+.param t6 = {t5 + 1.7u}
+.csparam tstop = {t6 + 1.7u}
 .csparam tlight = {t1 - 1u}
 .csparam tlightend = {t1}
 

@@ -81,6 +81,22 @@ def test_never_settles_fails(tmp_path):
     assert "outside the static band" in result.stderr
 
 
+def test_run_cut_after_entry_fails(tmp_path):
+    # a stop 0.5 us after the entry leaves the start-up unproven
+    waveform = enable_waveform(0.1, 3.0, overshoot=False)
+    keep = waveform["time"] <= 3.6 * US
+    result = measure(tmp_path, {name: values[keep] for name, values in waveform.items()})
+    assert failed(result)
+    assert "less than the 1000 ns that it must hold" in result.stderr
+
+
+def test_run_held_after_entry(tmp_path):
+    waveform = enable_waveform(0.1, 3.0, overshoot=False)
+    keep = waveform["time"] <= 4.3 * US
+    values = figures(measure(tmp_path, {name: values[keep] for name, values in waveform.items()}))
+    assert values["startup_us"] == pytest.approx(3.0, abs=2e-3)
+
+
 def test_stuck_near_ground_fails(tmp_path):
     waveform = enable_waveform(0.5, 3.0)
     waveform["vout"] = np.full_like(waveform["time"], 0.003)

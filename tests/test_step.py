@@ -196,6 +196,24 @@ def test_release_against_rest_level_of_kicked_tap(tmp_path):
     assert values["tap_deviation_mv"] == pytest.approx(6, abs=0.01)
 
 
+@pytest.mark.parametrize("low_shift, high_shift", [(-3e-3, 5e-3), (5e-3, -3e-3)])
+def test_tap_deviation_from_rest_before_enable(tmp_path, low_shift, high_shift):
+    # Both taps sit shifted from 1 us after enable to the end of the run, so a
+    # level taken after enable would hide the move.
+    waveform = step_waveform()
+    shift = np.interp(waveform["time"], np.array([0, 1.5, 1.6, 40]) * US, [0, 0, 1, 1])
+    waveform["vref_lo"] = waveform["vref_lo"] + low_shift * shift
+    waveform["vref_hi"] = waveform["vref_hi"] + high_shift * shift
+    assert figures(measure(tmp_path, waveform))["tap_deviation_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_tap_deviation_keeps_rest_level_of_its_own_tap(tmp_path):
+    # a tap at its rest level is no deviation, whatever the other tap's level
+    waveform = step_waveform()
+    waveform["vref_hi"] = np.full_like(waveform["time"], 1.214)
+    assert figures(measure(tmp_path, waveform))["tap_deviation_mv"] == pytest.approx(0, abs=1e-6)
+
+
 def test_startup_dip(tmp_path):
     waveform = step_waveform()
     dip = np.interp(waveform["time"], np.array([0, 0.5, 0.6, 0.7, 40]) * US, [0, 0, -0.13, 0, 0])
