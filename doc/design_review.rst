@@ -171,3 +171,123 @@ row listed in ``signoff/pending`` is not met yet, and its reason is given there.
      - serious
      - Not repaired. Three sizings are recorded in ``doc/failures/pass-gate-swing.rst``.
      - Row ``undershoot``.
+
+4. Findings on the built specification and the transient assists
+=================================================================
+
+The built design was read again with its netlists, layout scripts, extracted netlists and waveforms, and the model
+was run on cases it was not fitted to. Section 9 of the plan (the transient assists) was read before it was built.
+The table gives each finding with the test or run that now covers it. Rows that stand in ``signoff/pending`` are not
+met, and their reasons are given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A change of the save list alone moved the ff_hot undershoot from 241.5 to 246.0 mV, because the bang-bang
+       trajectory depends on where the step lands in the clock period.
+     - serious
+     - The step bench applies its step and release at four phases a quarter period apart in one run, and each
+       figure is the worst of the four.
+     - ``step`` bench, which prints each phase's figures; rows ``undershoot``, ``recovery``, ``overrun_margin``;
+       ``tests/test_step.py``.
+   * - 21
+     - The comparator benches fed the pairs an ideal 1 uA, while the pump's reference gives 0.71, 0.90 and 1.12 uA
+       a unit at ss_cold, tt and ff_hot. The up current had no row.
+     - serious
+     - The comparator rig biases the pairs from a copy of the pump's reference chain. The datasheet gives the
+       pump's measured currents.
+     - ``offset`` and ``hold`` benches (``benches/comparator_rig.inc``); row ``pump_up`` of
+       ``signoff/charge_pump.toml``.
+   * - 22
+     - The release note gave 38 uA as the up current that turns the pass device off at 50 uA. Charge balance with
+       the gate floating gives I_L Cc/(C_L + Cc), about 21 uA.
+     - moderate
+     - ``doc/failures/release-minimum-load.rst`` corrected. The release half of the assist follows from the bound.
+     - ``matrix`` bench, rows ``release_minimum_load`` and ``release_minimum_load_crossing``.
+   * - 23
+     - The model's 40 us records held no pump event, so their 0.31 mV ripple was gate leakage over Cc.
+     - serious
+     - Records of 5 ms (``make model-records``) that fail with fewer than two pump events and drop spectral lines
+       below 3/T; light-load points in the pump fit; the release margin 3 us after a release to 50 uA printed
+       beside the transistors' figure.
+     - ``model`` bench; record tests of ``tests/test_model_fit.py``.
+   * - 24
+     - The coupling fault made the model bench fail outright, which counts as no catch.
+     - moderate
+     - A row on the fitted coupling ratio, with the bench still printing its figures under the fault.
+     - Row ``model_coupling`` (at least 0.85), failed by the fault ``coupling_cap_multiplier_model``.
+   * - 25
+     - A vg sink alone regenerates when its transconductance exceeds the pass device's gm, for example at a step
+       from 50 uA to 0.5 mA at ff_hot.
+     - serious
+     - The droop half is a source from vin into vout with a matched vg sink.
+     - ``matrix`` bench, row ``matrix_crossings`` (at most one dead-zone crossing after any edge).
+   * - 26
+     - The droop budget was inconsistent: about 7.8 pC arrives by the minimum at 20 mS, a small driver gate cannot
+       slew in 3 ns on a few uA, and a pre-biased sink leaks.
+     - serious
+     - The budget is set at ff_hot from the charge that the undershoot needs, with the leakage into vg printed.
+     - ``step`` bench prints the droop charge before the minimum; ``assist`` bench, row ``assist_leakage``.
+   * - 27
+     - A vg source alone returns a release no faster than I_L/(C_L + Cc), 2.1 us at tt and 2.7 us at ff_hot at zero
+       margin, and one near gm rings through the zone.
+     - serious
+     - The release half is a shunt on vout with a matched vg source, so C_L discharges while vg holds still.
+     - ``matrix`` bench at every corner (rows ``release_minimum_load``, ``release_overshoot``, ``matrix_crossings``)
+       and its start-up from enable at 50 uA.
+   * - 28
+     - A threshold 10 mV outside the zone lets the droop half act on every down event, because the output already
+       reaches about 1.167 V in steady state.
+     - serious
+     - Each threshold is bounded against the steady-state extremes (1.167 V and 1.233 V) with 5 mV at 3 sigma.
+     - ``assist`` bench, rows ``assist_margin_droop``, ``assist_margin_release`` and their mismatch rows (30
+       samples a corner); ``static`` bench, row ``assist_quiet``.
+   * - 29
+     - Dead-zone settings of 10 and 40 mV fail other rows.
+     - moderate
+     - The programmable zone is planned at 15, 20 and 30 mV with the pump's limits scaled.
+     - Not built. The programmable zone is later work and stands in ``signoff/pending``.
+   * - 30
+     - At ss_cold, with the output resting 5 to 6 mV inside vref_lo, ``below`` gave 1 to 2 ns pulses at phase edges,
+       which can end a test-mode count.
+     - serious
+     - Each comparator output has its own second stage, held at its inactive level through auto-zero
+       (``doc/failures/comparator-false-pulse.rst``). A starved comparator then shows ``below`` low until it
+       decides, which cleared the start-up latch at ss_cold, so the pump's requests wait for the comparator bias
+       (``bias_ready``, ``doc/failures/startup-latch-cleared.rst``).
+     - ``hold`` bench with the corner-true bias at every corner, row ``hold_pulses`` (pulses of any width on both
+       outputs); ``enable`` bench at eight phases (rows ``enable_phase``, ``startup_floor_phase``) and ``static``
+       bench at every corner.
+
+The same reading asked for the repairs below, which the table above does not hold. Each is listed with the test or
+run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Repair
+     - Test or run
+   * - The README opens with its table of results, written by ``doc/datasheet.py`` from the same run as the
+       datasheet.
+     - ``tests/test_datasheet.py``; ``make datasheet`` on the CI run folders.
+   * - The step bench prints the overrun past the far threshold after each return.
+     - ``step`` bench, row ``overrun_margin``.
+   * - Garbled-input cases with the right header and one bad row, asserting on the message; known-answer tests of
+       ``fit.phase_timing``, ``decision_delays``, ``threshold``, ``return_delay``, ``bench.step_figures`` and the
+       record measures; ``fit.read_columns`` removed.
+     - ``tests/test_model_fit.py`` and the ``*_bad_row`` cases in ``tests/cases/``.
+   * - signoff labels the rows of ``signoff/vashi.toml`` as schematic figures, although the core is extracted.
+     - Pending row ``netlist_label`` (a sign-off tool item); the netlist column of the datasheet stands in.
+   * - The tap resistances in ``doc/failures/tap-kick.rst``, recovery measured against each tap's rest level, the
+       subtraction pair of the pump placed adjacent, the model's auto-zero terms removed, the restart count in the
+       datasheet and the abc comment in ``flow/config.mk``.
+     - ``step`` bench (row ``tap_deviation``); ``signoff/charge_pump.toml`` (DRC, LVS, extracted rows); model bench;
+       ``tests/test_step.py``.

@@ -34,6 +34,25 @@ by a few millivolts per microsecond. The drop of `below` is most likely the newl
 which auto-zeroed while its bias was near zero and has not yet decided when it is unmasked. It was not traced
 inside cmp_pair.
 
-The CI run of 5914b3c started at all eight enable phases at ss_cold in 4.95 us, so the failure came with a later
-change of the comparator or the pump. No repair has been tried. Either the hazard on `below` must be removed at its
-cause, or the latch must not be cleared by a fall of dn until the comparator bias has settled.
+The CI run of 5914b3c started at all eight enable phases at ss_cold in 4.95 us. The change that exposed the hazard is
+the comparator's pair of second stages (``doc/failures/comparator-false-pulse.rst``): with one stage held low, a
+starved comparator showed ``below`` asserted at an unmask, which happened to be the start-up direction, while each
+output is now held at its inactive level, so a starved comparator shows ``below`` low until it decides.
+
+The comparators cannot decide correctly before their bias is up, so their requests are now qualified. A small block,
+``bias_ready``, mirrors nbias with two units against about 1 Mohm from vin and holds the pump's down request on and
+its up request off until that mirror passes about half the settled bias. The start-up latch then arms at enable and
+is only cleared by a fall of ``below`` from a biased comparator. ``step_ctrl`` still sees the comparators' own
+outputs. Runs of ``signoff sim`` on commit 0964141 at ss_cold with en at 100 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result
+   * - enable (0.5 mA)
+     - in the dead zone 4.950 us after en, lowest output -30.4 mV, as in the CI run of 5914b3c
+   * - enable (0.5 mA) at ff_hot
+     - in the dead zone 2.353 us after en, lowest output -5.8 mV
+   * - start-up debug deck, 2.5 us
+     - the bias is ready 0.87 us after en, and the latch is still set at 2.5 us with the output rising
