@@ -94,12 +94,12 @@ of the plan for the extracted phase generator and mismatch runs of the hold benc
 block's shortest bench was also run at the crossing corners outside CI (`doc/crossings.rst`), and the records that
 are too long for CI run on the model (`doc/model-records.rst`).
 
-Runs of `signoff sim` on commit 1b0dc24 put more rows on that list. At ss_cold the macro often does not start,
-because a fall of `below` clears the pump's start-up latch before the pass device conducts
-(`doc/failures/startup-latch-cleared.rst`), so the static rows and the enable rows are pending there. Until the
-transient assist is in the circuit, the step matrix's release to 50 uA overshoots by 355.2 mV at ff_hot and is still
-above the dead zone at the next edge, and the static bench prints no count of assist events. The test-mode bench
-runs its one test at the clock phase where `step_ctrl` raises `load_on`.
+Runs of `signoff sim` put three more rows on that list. Until the transient assist is in the circuit, the step
+matrix's release from 10 mA to 50 uA overshoots by 355.2 mV at ff_hot (on commit 1b0dc24) and 252.2 mV at ss_cold
+(on d50406e) and leaves the output above the dead zone at the next edge, and the static bench prints no count of
+assist events. The test-mode bench runs its one test at the clock phase where `step_ctrl` raises `load_on`. On
+1b0dc24 the macro often did not start at ss_cold, because a fall of `below` cleared the pump's start-up latch, and
+`bias_ready` of d50406e mends it (`doc/failures/startup-latch-cleared.rst`).
 
 ## 3. Ports
 
