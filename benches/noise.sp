@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 vrefsrc vrefsrc 0 dc {vref} ac 1
 rrefsrc vrefsrc vref 100
-xladder vref vref_hi vref_lo 0 ref_ladder
+xladder vref vref_hi vref_lo vref_droop vref_rise 0 ref_ladder
 * input capacitors of the two comparators on each tap
 cin_hi  vref_hi 0 200f
 cin_lo  vref_lo 0 200f

@@ -2,22 +2,22 @@
 * ref_ladder.spice  125-unit reference divider with decoupled taps
 * ==============================================================================
 
-.subckt ref_ladder vref vref_hi vref_lo vss
+.subckt ref_ladder vref vref_hi vref_lo vref_droop vref_rise vss
 
 * unit resistors, each its own mismatch draw, about 4.4 kohm
-* 4 units above vref_hi
-xru125  vref     n124     vss  sky130_fd_pr__res_high_po_0p35 l=4
-xru124  n124     n123     vss  sky130_fd_pr__res_high_po_0p35 l=4
+* 4 units above vref_hi, the release tap one unit below vref
+xru125  vref     vref_rise vss  sky130_fd_pr__res_high_po_0p35 l=4
+xru124  vref_rise n123    vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru123  n123     n122     vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru122  n122     vref_hi  vss  sky130_fd_pr__res_high_po_0p35 l=4
 * 2 units between the taps
 xru121  vref_hi  n120     vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru120  n120     vref_lo  vss  sky130_fd_pr__res_high_po_0p35 l=4
-* 119 units below vref_lo
+* 119 units below vref_lo, the droop tap at unit 116
 xru119  vref_lo  n118     vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru118  n118     n117     vss  sky130_fd_pr__res_high_po_0p35 l=4
-xru117  n117     n116     vss  sky130_fd_pr__res_high_po_0p35 l=4
-xru116  n116     n115     vss  sky130_fd_pr__res_high_po_0p35 l=4
+xru117  n117     vref_droop vss  sky130_fd_pr__res_high_po_0p35 l=4
+xru116  vref_droop n115  vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru115  n115     n114     vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru114  n114     n113     vss  sky130_fd_pr__res_high_po_0p35 l=4
 xru113  n113     n112     vss  sky130_fd_pr__res_high_po_0p35 l=4
@@ -139,13 +139,11 @@ xchi     vref_hi  vss  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xclo     vref_lo  vss  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * wire loads
-cw_n124  n124  vss 2f
 cw_n123  n123  vss 2f
 cw_n122  n122  vss 2f
 cw_n120  n120  vss 2f
 cw_n118  n118  vss 2f
 cw_n117  n117  vss 2f
-cw_n116  n116  vss 2f
 cw_n115  n115  vss 2f
 cw_n114  n114  vss 2f
 cw_n113  n113  vss 2f

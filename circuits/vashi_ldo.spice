@@ -8,7 +8,7 @@
 * Reference and phases
 * ------------------------------------------------------------------------------
 
-xladder vref vref_hi vref_lo vss ref_ladder
+xladder vref vref_hi vref_lo vref_droop vref_rise vss ref_ladder
 xphase  clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin vss phase_gen
 
 * ------------------------------------------------------------------------------
@@ -32,12 +32,17 @@ xload load_on vout vin vss test_load
 * start-up hold of the output
 xclamp  en vout vin vss start_clamp
 
+* continuous-time droop and release assists
+xassist vout vg vref_droop vref_rise nbias en start vin vss transient_assist
+
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
 * ------------------------------------------------------------------------------
 
 cw_vref_hi vref_hi vss 20f
 cw_vref_lo vref_lo vss 20f
+cw_vref_droop vref_droop vss 20f
+cw_vref_rise  vref_rise  vss 20f
 cw_live1   live1   vss 20f
 cw_live2   live2   vss 20f
 cw_az1     az1     vss 20f

@@ -13,7 +13,7 @@
 ven      en_src 0 pwl(0 0 100n 0 101n {vdd})
 ren      en_src en 50
 
-xladder  vref vref_hi vref_lo 0 ref_ladder
+xladder  vref vref_hi vref_lo vref_droop vref_rise 0 ref_ladder
 xphase   clk en phi1 phi1_b phi2 phi2_b az1 az1_b az2 az2_b live1 live2 vin 0 phase_gen
 xcmp_hi  in vref_hi live1 live2 az1 az1_b az2 az2_b nbias pbias en above hi_below vin 0 cmp_pair
 xcmp_lo  in vref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en lo_above below vin 0 cmp_pair
