@@ -39,7 +39,7 @@ set num_threads=1
 
 * idle at 1.2 V
 op
-let idle_ua = -i(viassist) * 1e6
+let idle_ua = i(viassist) * 1e6
 let vg_leak_ua = -i(vgate) * 1e6
 let vref_droop_v = v(vref_droop)
 let vref_rise_v = v(vref_rise)
@@ -51,6 +51,7 @@ echo "vref_droop_v = $&vref_droop_v"
 echo "vref_rise_v = $&vref_rise_v"
 
 * thresholds, where each output device carries 5 uA
+save vout @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id] @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 dc vout 1.08 1.32 0.5m
 let sink = @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
 let shunt = @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]

@@ -46,16 +46,18 @@ bload vout 0 i = v(iset) * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-save vout iset xdut.vg vrefsrc#branch
+save vout iset xdut.vg vrefsrc#branch @m.xdut.xassist.xdout.msky130_fd_pr__nfet_01v8[id] @m.xdut.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n $&tstop 0 5n
 meas tran iref_avg avg i(vrefsrc) from=$&tlight to=$&tlightend
 let i_vref_ua = -iref_avg * 1e6
 echo "i_vref_ua = $&i_vref_ua"
 let vg    = v(xdut.vg)
 let iload = v(iset)
+let i_droop   = @m.xdut.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
+let i_release = @m.xdut.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata static.dat vout vg iload
+wrdata static.dat vout vg iload i_droop i_release
 .endc
 
 .end

@@ -44,16 +44,18 @@ bload vout 0 i = v(iset) * min(1, max(v(vout), 0) / 0.2)
 
 .control
 set num_threads=1
-save vout en iset xdut.vg xdut.vref_lo xdut.vref_hi
+save vout en iset xdut.vg xdut.vref_lo xdut.vref_hi @m.xdut.xassist.xdout.msky130_fd_pr__nfet_01v8[id] @m.xdut.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n $&tstop 0 2n
 let vg      = v(xdut.vg)
 let vref_lo = v(xdut.vref_lo)
 let vref_hi = v(xdut.vref_hi)
 let iload   = v(iset)
+let i_droop   = @m.xdut.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
+let i_release = @m.xdut.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-* the transient assist's output currents join this list as i_droop and i_release
-wrdata step.dat vout vg vref_lo vref_hi en iload
+* assist currents: sink from vg and shunt from vout
+wrdata step.dat vout vg vref_lo vref_hi en iload i_droop i_release
 .endc
 
 .end
