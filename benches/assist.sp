@@ -50,28 +50,32 @@ echo "vg_leak_abs_ua = $&vg_leak_abs_ua"
 echo "vref_droop_v = $&vref_droop_v"
 echo "vref_rise_v = $&vref_rise_v"
 
-* thresholds, where each output device carries 5 uA
+* thresholds, where each output device carries 5 uA; each sweep spans only
+* its own threshold, because a point costs about 50 ms with mismatch
 save vout @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id] @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
-dc vout 1.08 1.32 0.5m
+dc vout 1.06 1.18 1m
 let sink = @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
-let shunt = @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
 meas dc droop_v find v(vout) when sink=5u cross=last
-meas dc rise_v find v(vout) when shunt=5u cross=1
 let droop_mv = droop_v * 1e3
-let rise_mv = rise_v * 1e3
 let margin_droop_mv = (1.167 - droop_v) * 1e3
-let margin_release_mv = (rise_v - 1.233) * 1e3
 echo "droop_threshold_mv = $&droop_mv"
-echo "rise_threshold_mv = $&rise_mv"
 echo "margin_droop_mv = $&margin_droop_mv"
+
+dc vout 1.22 1.30 1m
+let shunt = @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
+meas dc rise_v find v(vout) when shunt=5u cross=1
+let rise_mv = rise_v * 1e3
+let margin_release_mv = (rise_v - 1.233) * 1e3
+echo "rise_threshold_mv = $&rise_mv"
 echo "margin_release_mv = $&margin_release_mv"
 
-* fast dip: the output falls as it does without the assist at ff_hot
+* fast dip: the output falls as it does without the assist at ff_hot, with
+* its minimum at 33 ns
 alter @vout[pwl] = [ 0 1.2 20n 1.2 23n 1.18 26n 1.125 29n 1.047 31n 0.995 33n 0.975 40n 1.0 80n 1.2 ]
 save @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id] vout
 tran 0.05n 60n
 let sink = @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
-meas tran droop_charge integ sink from=20n to=31n
+meas tran droop_charge integ sink from=20n to=33n
 let droop_charge_pc = droop_charge * 1e12
 echo "droop_charge_pc = $&droop_charge_pc"
 .endc

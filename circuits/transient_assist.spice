@@ -23,16 +23,15 @@ xactb_n    act_b act   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * three bias units of tail
 xdtail     dtn   nbias vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 xdsw       dt    act   dtn   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the vout side is 20 against 12, which places the trip about 0.5 n Ut below
-* vref_droop, away from the lowest steady-state output
+* the vout side is 20 against 14, which places the trip about 0.36 n Ut below
+* vref_droop; a lower trip answers later
 xdin_out   da    vout  dt    vss  sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdin_ref   db    vref_droop dt vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdin_ref   db    vref_droop dt vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xdld_out   da    da    vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdld_ref   db    db    vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice the reference side against three units, so dy takes current only
-* past the trip; loads 1 um long, short enough to follow a 10 ns droop,
-* because at 0.5 um their drain-voltage gain put the mirror near 3.6 and the
-* trip 20 to 40 mV early at ff_hot
+* past the trip; loads of 1 um follow a 10 ns droop, while at 0.5 um their
+* drain-voltage gain put the mirror near 3.6 and the trip 20 to 40 mV early
 xdk        dy    db    vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 * vout couples onto the reference-side diode, so a fast droop steers the pair
 * well before its overdrive alone would
@@ -48,13 +47,16 @@ xdyoff     dy    act_b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * ------------------------------------------------------------------------------
 xdpd       dg    dy    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xdgd       dg    dg    vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* source into vout, about 4 mA at ff_hot
+* source into vout, up to about 4 mA at ff_hot
 xdsrc      vout  dg    vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=60
 * vg sink at about half the source, so the charge it draws through Cc is
-* replaced on vout and the sink never regenerates
+* replaced on vout and the half does not regenerate
 xdrep      dm    dg    vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xdgl       dg    vin   vss  sky130_fd_pr__res_high_po_0p35 l=175
-xdml       dm    vss   vss  sky130_fd_pr__res_high_po_0p35 l=175
+* pull-ups of about 200 kohm hold the output gates off at idle; 1 Mohm,
+* tried with a lower trip, returned them slowly and left the output past
+* VrefH after a droop at ff_hot
+xdgl       dg    vin   vss  sky130_fd_pr__res_high_po_0p35 l=36
+xdml       dm    vss   vss  sky130_fd_pr__res_high_po_0p35 l=36
 xdm        dm    dm    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdout      vg    dm    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
 
@@ -80,7 +82,7 @@ xryoff     ry    act_b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * ------------------------------------------------------------------------------
 * Release outputs
 * ------------------------------------------------------------------------------
-* shunt from vout, about 280 uA at ff_hot
+* shunt from vout, up to about 0.4 mA at ff_hot
 xrout      vout  ry    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=40
 * vg source of 0.4 of the shunt, just under Cc/(C_L+Cc), so vg holds still
 * while C_L discharges

@@ -36,7 +36,176 @@ stability is shown by settling in transient rather than by a loop-gain run.
      step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
 
 The core (``cmp_pair``, ``phase_gen`` and ``charge_pump``) is drawn and extracted. The ladder, pass stage, test
-load and start clamp are schematic blocks with estimated wire loads.
+load, start clamp and transient assist are schematic blocks with estimated wire loads.
+
+1.1 Transient assist
+--------------------
+
+The block ``transient_assist`` sits beside the pump and adds two continuous-time paths to the clocked loop, because
+the clocked loop decides 25 to 75 ns after a load edge. Each half compares vout with its own ladder tap in an nfet
+pair and acts only past its threshold, with an output that grows with the overdrive. The taps drive only gates, so
+they take no kick from the comparators. Both halves are held off while ``en`` is low and while the pump's start-up
+latch is set. The block has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Description
+   * - vout
+     - inout
+     - output sensed by both pairs, fed by the droop source and drawn by the release shunt
+   * - vg
+     - inout
+     - pass gate, drawn by the droop sink and fed by the release source
+   * - vref_droop
+     - input
+     - ladder unit 116, about 1.16 V
+   * - vref_rise
+     - input
+     - ladder unit 124, about 1.24 V
+   * - nbias
+     - input
+     - the pump's bias, one unit of about 0.9 uA at typical
+   * - en, start
+     - input
+     - enable and the pump's start-up latch
+   * - vin, vss
+     - supply
+     - rail and ground
+
+The droop half is a source from vin into vout with a sink from vg of about half its current. A sink alone would draw
+most of its charge through Cc from the output and lower it further. With the source beside it the output receives
+that charge back, so the half cannot regenerate at light load. Its pair is 20 um against 14 um on the vout side,
+which places the threshold 10 to 23 mV below vref_droop. Its mirror loads are 2 um by 1 um, short enough for the
+detector to follow a 10 ns droop. Loads of 0.5 um put the mirror ratio near 3.6 instead of 2 through their drain
+voltage, and longer loads answer several nanoseconds later.
+
+The release half is a shunt from vout to ground with a source into vg of 0.4 of its current. This is close to
+Cc/(C_L+Cc), so vg holds still while C_L discharges, and the pass device keeps the load current when the shunt
+stops. Its loads are 4 um long for matching, as this half need not be fast.
+
+The table below gives the figures of ``signoff sim`` of the assist bench, which holds the block alone on a forced
+output with its bias from the extracted pump and its taps from the ladder (schematic). A threshold is the output at
+which the sink or the shunt carries 5 uA, and its margin is counted from the steady-state extremes of 1.167 and
+1.233 V. The droop charge is the sink's charge from vg during a forced dip from 1.2 to 0.975 V in 13 ns, up to its
+minimum. The mismatch rows give the mean less three sigma over 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Idle supply current (uA)
+     - 7.93
+     - 7.27
+     - 12.92
+     - at most 10 at tt
+   * - Leakage into or out of vg (uA)
+     - 0.000005
+     - 0.000009
+     - 0.048
+     - at most 1
+   * - Droop threshold (mV)
+     - 1138.0
+     - 1136.5
+     - 1150.2
+     -
+   * - Droop margin (mV)
+     - 29.1
+     - 30.5
+     - 16.8
+     - at least 5
+   * - Droop margin, mismatch (mV)
+     - MM_TT_D
+     - MM_SS_D
+     - -34.2
+     - at least 5
+   * - Release threshold (mV)
+     - 1253.4
+     - 1253.1
+     - 1253.6
+     -
+   * - Release margin (mV)
+     - 20.4
+     - 20.1
+     - 20.6
+     - at least 5
+   * - Release margin, mismatch (mV)
+     - MM_TT_R
+     - MM_SS_R
+     - 7.2
+     - at least 5
+   * - Droop charge (pC)
+     - 0.84
+     - 1.49
+     - 1.41
+     -
+
+The droop margin at three sigma fails at ff_hot. Two of its 30 samples lie 40 to 70 mV below the mean, most likely
+where the small diode and the pull-ups of the output mirrors leave a low gain past the detector's trip, and three
+lie above 1.167 V, where the half would act in steady state. The row stands in ``signoff/pending``.
+
+In the full circuit the assist gives the load-step figures below, from ``signoff sim`` of the step and step-matrix
+benches on the extracted core (worst of four clock phases for the step). Without the assist the step bench gave
+241.5 mV at ff_hot. Every run holds the assist as built. Note that the ss_cold step run and the tt and ss_cold
+matrix runs also hold the block ``bias_ready`` of commit b057079, and the other runs were made on the netlist before
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Undershoot, 0.5 to 10 mA (mV)
+     - 190.1
+     - 156.5
+     - 224.0
+     - at most 200
+   * - Recovery (ns)
+     - 177.0
+     - 248.9
+     - 82.8
+     - at most 1000
+   * - Charge from vg before the minimum (pC)
+     - 0.03
+     - 0.00
+     - 0.59
+     -
+   * - Peak droop sink (mA)
+     - 1.64
+     - 1.28
+     - 2.15
+     -
+   * - Overshoot, 10 mA to 50 uA (mV)
+     - 258.1
+     - 217.0
+     - 298.7
+     - at most 250
+   * - Margin to VrefH 3 us after that release (mV)
+     - 8.5
+     - -17.6
+     - 15.4
+     - at least 0
+   * - Dead-zone crossings after any edge
+     - 0
+     - 1
+     - 0
+     - at most 1
+
+The droop half puts almost all of its charge on vg after the minimum, because its detector takes 6 to 9 ns to
+answer, so it shortens the recovery far more than the undershoot. The undershoot row at ff_hot and the overshoot row
+are not met (section 8).
 
 2. Ports
 ========
@@ -308,14 +477,15 @@ records.rst``.
 8. Limits not met
 =================
 
-Three rows are unmet. Each stands in ``signoff/pending`` with its reason.
+Seven rows are unmet. Each stands in ``signoff/pending`` with its reason.
 
-**Undershoot at ff_hot.** The undershoot for the 0.5 to 10 mA step is 241.5 mV at ff_hot against 200 mV (194.9 mV
-at tt and 156.4 mV at ss_cold). With the gate floating, the undershoot is close to dVg/(eta + s), where dVg is the
-gate swing from 0.5 to 10 mA and s the drain-voltage term of the pass device. The kit's pfet_01v8 swings 160 to
-200 mV per decade at the current densities of a pass device at 125 C, so dVg is about 247 mV nearly independent of
-the width, and 200 mV would need eta of about 1.16, which no coupling capacitor gives. Three sizings of the pass
-device and Cc were simulated, with the ff_hot undershoot below.
+**Undershoot at ff_hot.** The undershoot for the 0.5 to 10 mA step is 224.0 mV at ff_hot against 200 mV (190.1 mV
+at tt and 156.5 mV at ss_cold), the worst of four clock phases in ``signoff sim`` of the step bench with the
+transient assist (section 1.1). Without the assist it was 241.5 mV. With the gate floating, the undershoot is close
+to dVg/(eta + s), where dVg is the gate swing from 0.5 to 10 mA and s the drain-voltage term of the pass device. The
+kit's pfet_01v8 swings 160 to 200 mV per decade at the current densities of a pass device at 125 C, so dVg is about
+247 mV nearly independent of the width, and 200 mV would need eta of about 1.16, which no coupling capacitor gives.
+Three sizings of the pass device and Cc were simulated, with the ff_hot undershoot below.
 
 .. list-table::
    :header-rows: 1
@@ -335,13 +505,30 @@ device and Cc were simulated, with the ff_hot undershoot below.
      - 1038
 
 These were pass-stage runs outside CI (schematic, gate floating from its 0.5 mA operating point). The lever left is
-an extra gate charge of about 7 pC within the first 20 ns of the droop, which changes the architecture.
+an extra gate charge of about 7 pC within the first 11 ns of the droop. The assist's droop half delivers its charge
+only after the minimum, because its detector takes 6 to 9 ns to answer once the output crosses its threshold, so
+it mainly shortens the recovery, to 82.8 ns at ff_hot.
 
-**Release to the minimum load.** After a release from 10 mA to 50 uA the output is still 168 to 200 mV above VrefH 3
-us later (release bench, CI run of 5914b3c), because with the pass device carrying only the load the output can only
-fall at about I_up/Cc. The up current cannot simply be raised, because by charge balance an up current of I_L
-Cc/(C_L + Cc), about 21 uA at 50 uA, already turns the pass device off. Two switched boosts of the up current were
-simulated and removed, because the output then fell through the dead zone. A tapered up current is needed.
+**Release to the minimum load.** Three microseconds after a release from 10 mA to 50 uA the output is 17.6 mV above
+VrefH at ss_cold (step-matrix bench), against 15.4 and 8.5 mV below it at ff_hot and tt. The release half of the
+transient assist brings the output down to its threshold of about 1.253 V. Below that, with the pass device
+carrying only the load, the output can fall only at about I_up/Cc, and the up current is smallest at ss_cold. The
+up current cannot simply be raised, because by charge balance an up current of I_L Cc/(C_L + Cc), about 21 uA at
+50 uA, already turns the pass device off, and the output then falls through the dead zone. The same release is not
+back in the dead zone before the next edge of the matrix at ss_cold, so the row ``matrix_settled`` is unmet there.
+
+**Release overshoot.** After the same release the output overshoots by 298.7 mV at ff_hot and 258.1 mV at tt
+against 250 mV (217.0 mV at ss_cold). The overshoot is close to dVg/eta and peaks about 85 ns after the edge, while
+the release half's shunt of at most 0.4 mA acts mainly on the return.
+
+**Droop threshold at three sigma.** Over 30 mismatch samples of the assist bench at ff_hot the droop half's
+threshold has a sigma of 18.5 mV, so its margin to the lowest steady-state output is -34.2 mV at three sigma against
+5 mV. Its 2 um by 1 um mirror loads are the shortest that follow a 10 ns droop, and a lower threshold answers later.
+
+**Ripple margin at ff_hot.** In ``signoff sim`` of the static bench at ff_hot the output ripple at 2 mA is 24.3 mV
+against the project's 20 mV (the specification's 30 mV is met), while every other load stays under 0.8 mV and
+neither assist half acts. A run of the same bench without the assist gave no figure, because its output left the
+static band after the 0.5 mA step, so the part of the assist in this limit cycle is not known.
 
 **Reference tap deviation.** The taps move by 8.0 to 13.6 mV through the step and release against the project's 2
 mV, because the comparators' input capacitors draw about 1 uA from each tap while the output is far off, through the

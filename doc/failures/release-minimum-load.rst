@@ -54,3 +54,11 @@ The repair needs an up current that tapers as the output nears the dead zone (a 
 a feedback path that needs its own stability analysis), and is not built. The release bench prints the overshoot,
 the margin to VrefH 3 us after the release, and the return time where the run holds it, and the project row
 ``release_minimum_load`` stands in ``signoff/pending``.
+
+The release half of ``transient_assist`` takes the tapered path without feeding the up pump. Above its threshold of
+about 1.253 V it shunts vout to ground with a transconductance of its own and feeds vg with 0.4 of the shunt
+current, close to Cc/(C_L + Cc), so that vg holds still while C_L discharges and the pass device keeps the load
+current when the shunt stops. In ``signoff sim`` of the step-matrix bench on the extracted core the output was
+15.4 mV below VrefH 3 us after the release at ff_hot and 8.5 mV below at tt, with no dead-zone crossing, but still
+17.6 mV above at ss_cold. Below the half's threshold the output falls only at about I_up/Cc again, and the remaining
+40 mV take longest at ss_cold, so the row stays in ``signoff/pending``.
