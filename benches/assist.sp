@@ -53,7 +53,7 @@ echo "vref_rise_v = $&vref_rise_v"
 * thresholds, where each output device carries 5 uA; each sweep spans only
 * its own threshold, because a point costs about 50 ms with mismatch
 save vout @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id] @m.xassist.xrout.msky130_fd_pr__nfet_01v8[id]
-dc vout 1.06 1.18 1m
+dc vout 0.9 1.18 1m
 let sink = @m.xassist.xdout.msky130_fd_pr__nfet_01v8[id]
 meas dc droop_v find v(vout) when sink=5u cross=last
 let droop_mv = droop_v * 1e3

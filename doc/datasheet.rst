@@ -79,7 +79,7 @@ latch is set. The block has the ports below.
 The droop half is a source from vin into vout with a sink from vg of about half its current. A sink alone would draw
 most of its charge through Cc from the output and lower it further. With the source beside it the output receives
 that charge back, so the half cannot regenerate at light load. Its pair is 20 um against 14 um on the vout side,
-which places the threshold 10 to 23 mV below vref_droop. Its mirror loads are 2 um by 1 um, short enough for the
+which places the threshold 9 to 23 mV below vref_droop. Its mirror loads are 2 um by 1 um, short enough for the
 detector to follow a 10 ns droop. Loads of 0.5 um put the mirror ratio near 3.6 instead of 2 through their drain
 voltage, and longer loads answer several nanoseconds later.
 
@@ -123,8 +123,8 @@ minimum. The mismatch rows give the mean less three sigma over 30 samples.
      - 16.8
      - at least 5
    * - Droop margin, mismatch (mV)
-     - MM_TT_D
-     - MM_SS_D
+     - -25.6
+     - -24.2
      - -34.2
      - at least 5
    * - Release threshold (mV)
@@ -138,8 +138,8 @@ minimum. The mismatch rows give the mean less three sigma over 30 samples.
      - 20.6
      - at least 5
    * - Release margin, mismatch (mV)
-     - MM_TT_R
-     - MM_SS_R
+     - 7.1
+     - 7.1
      - 7.2
      - at least 5
    * - Droop charge (pC)
@@ -150,7 +150,9 @@ minimum. The mismatch rows give the mean less three sigma over 30 samples.
 
 The droop margin at three sigma fails at ff_hot. Two of its 30 samples lie 40 to 70 mV below the mean, most likely
 where the small diode and the pull-ups of the output mirrors leave a low gain past the detector's trip, and three
-lie above 1.167 V, where the half would act in steady state. The row stands in ``signoff/pending``.
+lie above 1.167 V, where the half would act in steady state. At tt and ss_cold the droop figures are over 28
+samples, because in two samples at each corner the sink never reached 5 uA in the sweep (down to 0.9 V at tt and
+1.06 V at ss_cold), so the bench voids both mismatch rows there. The rows stand in ``signoff/pending``.
 
 In the full circuit the assist gives the load-step figures below, from ``signoff sim`` of the step and step-matrix
 benches on the extracted core (worst of four clock phases for the step). Without the assist the step bench gave
