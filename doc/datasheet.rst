@@ -282,17 +282,32 @@ the floating gate are integrated by charge balance over C_L, Cc and Cg. The comp
 points after their decision delays, and each is masked for its own phase. The pump's currents follow the replica
 through fitted ratios, limits and floors, and the test load has its fitted current and edge.
 
+The model also holds both halves of the transient assist. Each half is a continuous-time element on vout with one
+threshold. Past it, the half drives one current into vout and one into vg, each proportional to the overdrive after
+a soft onset and bent smoothly into its own limit. The droop half acts below its threshold, sourcing into vout and
+sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both are held off
+while en is low and while the start-up latch is set, as in the block.
+
 The model bench (``model/bench.py``) fits these parameters at each corner from short runs of the blocks, with the
 drawn blocks from their extracted layouts. The pump is fitted on a staircase of held gate levels from 10 uA to
 10 mA of pass current, which dwells 500 to 800 ns at the levels below 0.35 mA because the replica mirror settles
-slowly there, and the fit weighs each level by its relative error down to 0.5 uA. The bench then runs the model and
-a transistor run of its own of the whole circuit with the same load: a 0.5 to 10 mA step at 6.0 us, as soon as the
-output has settled at ss_cold, and a release to 50 uA at 6.8 us. The figures below come from that bench. Two
-figures are compared with the transistors. The row ``model_undershoot`` bounds the model's undershoot less the
-transistors' within 25 mV at every corner. The margin below VrefH 3 us after the release is printed for both, and
-no row bounds it. The row ``model_coupling`` holds the coupling ratio that the bench fits from its own coupling run
-to at least 0.85, so a slip in Cc reaches a figure of the model itself. The typical parameters used by the
-controller's bench are committed in ``model/params/tt/vashi_params.svh`` and are written by ``make model-params``.
+slowly there, and the fit weighs each level by its relative error down to 0.5 uA. The assist is fitted from a DC
+sweep of vout from 0.9 to 1.5 V with the block biased from the pump's nbias and fed by the ladder's taps, as in the
+macro, and with vg held midway between its light-load and full-load levels of the coupling run. The droop half is
+fitted on the points below 1.2 V and the release half on those above, each to within a few percent of its largest
+current. Because the sweep is static, the model leaves out the detectors' own delay and the droop detector's
+feed-forward capacitor.
+
+The bench then runs the model and a transistor run of its own of the whole circuit with the same load: a 0.5 to
+10 mA step and, 0.8 us later, a release to 50 uA. The model starts from enable at 0.5 us and steps at 6.0 us. The
+transistor run starts from an operating point with vout and vg held at their settled 0.5 mA levels (vg from the
+fitted pass curve) and steps at 1 us, which saves its 5 us start-up. Both are measured from their load edges. The
+figures below come from that bench. Two figures are compared with the transistors. The row ``model_undershoot``
+bounds the model's undershoot less the transistors' within 25 mV at every corner. The margin below VrefH 3 us after
+the release is printed for both, and no row bounds it. The row ``model_coupling`` holds the coupling ratio that the
+bench fits from its own coupling run to at least 0.85, so a slip in Cc reaches a figure of the model itself. The
+typical parameters used by the controller's bench are committed in ``model/params/tt/vashi_params.svh`` and are
+written by ``make model-params``.
 
 .. include:: datasheet/model.rst
 

@@ -59,7 +59,9 @@ HIGH_RETURNS  = [(2437e-9, 2553e-9), (2890e-9, 3000e-9)]
 QUIET_TAPS    = (20e-9, 90e-9)
 PHASES_FROM   = 0.3e-6
 
-# step and release, as in step.sp, after enable at 0.5 us
+# The model's step and release come after its own start-up from enable at
+# 0.5 us. The transistor deck starts settled and steps at 1 us, and both are
+# measured from their load edges.
 ENABLE        = 0.5e-6
 STEP          = 6.0e-6
 RELEASE       = 6.8e-6
@@ -270,6 +272,19 @@ def pump_fit(folder, spice, vdd, pass_parameters, ut):
     return down, up, start, leak
 
 
+def assist_fit(folder, spice, coupling):
+    """Both assist halves from one sweep of vout, the gate held between its
+    light-load and full-load levels."""
+    hold = 0.5 * (coupling["vg_light"] + coupling["vg_full"])
+    (folder / "assist_levels.inc").write_text(f".param vg_hold = {hold:.6g}\n")
+    spice("assist")
+    data = sweep_table(folder / "assist.dat", "vout", ["iout", "ivg", "droop_tap", "rise_tap"])
+    halves = {half: fit.fit_assist(data["vout"], data["iout"], data["ivg"], half)
+              for half in fit.HALVES}
+    taps = {"droop": float(np.mean(data["droop_tap"])), "release": float(np.mean(data["rise_tap"]))}
+    return halves, taps
+
+
 def comparator_fit(folder, spice):
     spice("comparator")
     columns = ["in", "vref_hi", "vref_lo", "clk", "phi1", "phi2", "az1", "az2",
@@ -327,8 +342,8 @@ def parameter_lines(corner, values):
 
 
 def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, start,
-               leak, load, load_timing):
-    return {
+               leak, load, load_timing, assist):
+    values = {
         "UT":                ut,
         "PASS_IS":           pass_parameters["is"],
         "PASS_VT":           pass_parameters["vt"],
@@ -377,6 +392,11 @@ def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, 
         "LOAD_DELAY_NS":     load_timing["delay"] * 1e9,
         "LOAD_EDGE_NS":      load_timing["edge"] * 1e9,
     }
+    for half, fitted in assist.items():
+        for name in ("threshold", "width", "out_gain", "out_limit", "out_knee",
+                     "vg_gain", "vg_limit", "vg_knee"):
+            values[f"{half}_{name}".upper()] = fitted[name]
+    return values
 
 
 # ------------------------------------------------------------------------------
@@ -411,8 +431,8 @@ def load_edges(time, iload, what):
 
 def step_figures(path, what):
     """Undershoot (V) and recovery (s) of the step, the way measure/step.py
-    takes them, and the margin (V) below vref_hi 3 us after the release, the
-    way measure/release.py takes it."""
+    takes them, and the margin (V) below vref_hi 3 us after the release, as
+    the release_minimum_load row defines it."""
     data = read_table(path, ["time", "vout", "vref_lo", "vref_hi", "iload"])
     time, vout, vref_lo = data["time"], data["vout"], data["vref_lo"]
     step, release = load_edges(time, data["iload"], what)
@@ -465,9 +485,10 @@ def main():
     load, load_timing = load_fit(folder, spice)
     phases, delays, levels = comparator_fit(folder, spice)
     down, up, start, leak = pump_fit(folder, spice, vdd, pass_parameters, ut)
+    assist, assist_taps = assist_fit(folder, spice, coupling)
 
     values = parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up,
-                        start, leak, load, load_timing)
+                        start, leak, load, load_timing, assist)
     (folder / "vashi_params.svh").write_text(parameter_lines(corner, values))
 
     # fitted figures
@@ -504,12 +525,22 @@ def main():
     emit("lo_return_ns", delays["lo_return"] * 1e9)
     emit("phase_gap_ns", phases["gap"] * 1e9)
     emit("az_width_ns", phases["az_width"] * 1e9)
+    for half, fitted in assist.items():
+        emit(f"{half}_threshold_v", fitted["threshold"])
+        emit(f"{half}_tap_v", assist_taps[half])
+        emit(f"{half}_out_limit_ma", fitted["out_limit"] * 1e3)
+        emit(f"{half}_vg_limit_ma", fitted["vg_limit"] * 1e3)
+        emit(f"{half}_out_gain_ms", fitted["out_gain"] * 1e3)
+        emit(f"{half}_vg_gain_ms", fitted["vg_gain"] * 1e3)
+        emit(f"{half}_fit_rms", fitted["rms"])
     emit("test_load_ma", load["at_nominal"] * 1e3)
     emit("test_load_edge_ns", load_timing["rise_10_90"] * 1e9)
 
     # model run, then the transistor run, each a step and its release
     run_model(folder, vdd, folder, folder / "model_step.dat")
     model = measured(folder / "model_step.dat", "model")
+    rest = fit.gate_for_current(LOAD_LOW, vdd, vdd - VOUT_NOMINAL, pass_parameters, ut)
+    (folder / "step_start.inc").write_text(f".ic v(vout)={VOUT_NOMINAL} v(xdut.vg)={rest:.6g}\n")
     spice("step")
     transistors = measured(folder / "step.dat", "transistor step")
 

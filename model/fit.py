@@ -196,6 +196,93 @@ def fit_pump(demand, headroom, current):
 
 
 # ------------------------------------------------------------------------------
+# Transient assist
+# ------------------------------------------------------------------------------
+
+# Side of its threshold on which each half acts (+1 below, -1 above), and the
+# sign of its current into vout and into vg.
+HALVES = {"droop":   {"edge": +1, "out": +1, "vg": -1},
+          "release": {"edge": -1, "out": -1, "vg": +1}}
+
+
+def assist_current(overdrive, width, gain, limit, knee):
+    """Magnitude of one assist output, proportional past its threshold and limited."""
+    drive = gain * width * softplus(np.asarray(overdrive, dtype=float) / width)
+    return limited(drive, limit, knee)
+
+
+def assist_half(vout, parameters, half):
+    """Signed currents of one half into vout and into vg."""
+    overdrive = HALVES[half]["edge"] * (parameters["threshold"] - np.asarray(vout))
+    currents = {}
+    for port in ("out", "vg"):
+        currents[port] = HALVES[half][port] * assist_current(
+            overdrive, parameters["width"], parameters[f"{port}_gain"],
+            parameters[f"{port}_limit"], parameters[f"{port}_knee"])
+    return currents["out"], currents["vg"]
+
+
+def fit_assist(vout, into_out, into_vg, half, split=1.2):
+    """Threshold, onset width, and gain, limit and knee of each output of one half.
+
+    Only the side of split on which the half acts is fitted, so one sweep
+    through both thresholds serves both halves.
+    """
+    if half not in HALVES:
+        raise FitError(f"no assist half named {half}")
+    data = checked(20, vout=vout, into_out=into_out, into_vg=into_vg)
+    edge = HALVES[half]["edge"]
+    used = edge * (split - data["vout"]) > 0
+    if np.count_nonzero(used) < 20:
+        raise FitError(f"{half}: only {np.count_nonzero(used)} points on its side of "
+                       f"{split} V")
+    order = np.argsort(edge * (split - data["vout"][used]))
+    vout = data["vout"][used][order]
+    measured = {"out": data["into_out"][used][order], "vg": data["into_vg"][used][order]}
+
+    # The far end of the sweep must carry the largest current, with its sign.
+    peaks = {}
+    for port, current in measured.items():
+        signed = HALVES[half][port] * current
+        peaks[port] = signed.max()
+        if peaks[port] < 5e-6:
+            raise FitError(f"{half}: current into {port} never reaches 5 uA with its sign")
+        if signed[-1] < 0.5 * peaks[port]:
+            raise FitError(f"{half}: current into {port} falls away from its threshold")
+
+    # start from the first point past a twentieth of the vout current
+    onset = vout[np.argmax(HALVES[half]["out"] * measured["out"] > 0.05 * peaks["out"])]
+    span = abs(vout[-1] - onset) + 1e-3
+    names = ["threshold", "width", "out_gain", "out_limit", "out_knee",
+             "vg_gain", "vg_limit", "vg_knee"]
+    # currents are solved in mA to keep the steps well scaled
+    scale = np.array([1.0, 1.0, 1e-3, 1e-3, 1.0, 1e-3, 1e-3, 1.0])
+
+    def unpack(x):
+        return dict(zip(names, x * scale))
+
+    def residual(x):
+        out, vg = assist_half(vout, unpack(x), half)
+        return np.concatenate([(out - measured["out"]) / peaks["out"],
+                               (vg - measured["vg"]) / peaks["vg"]])
+
+    start = [onset, 5e-3,
+             2 * peaks["out"] / span / 1e-3, peaks["out"] / 1e-3, 2.0,
+             2 * peaks["vg"] / span / 1e-3, peaks["vg"] / 1e-3, 2.0]
+    lower = [vout.min() - 0.1, 0.2e-3, 1e-3, 0.3 * start[3], 0.5,
+             1e-3, 0.3 * start[6], 0.5]
+    upper = [vout.max() + 0.1, 50e-3, 1e4, 3.0 * start[3], 30.0,
+             1e4, 3.0 * start[6], 30.0]
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=4000)
+    rms = np.sqrt(np.mean(result.fun ** 2))
+    if not result.success or rms > 0.05:
+        raise FitError(f"{half}: assist fit failed, rms error {rms:.3g} of the peak")
+    parameters = unpack(result.x)
+    parameters["rms"] = rms
+    return finite_parameters(parameters, f"{half} assist")
+
+
+# ------------------------------------------------------------------------------
 # Test load
 # ------------------------------------------------------------------------------
 

@@ -80,6 +80,14 @@ module vashi_model #(
         return (1.0 + slope * h) * (1.0 - $exp(-h / knee));
     endfunction
 
+    // one assist output, proportional past its threshold with a soft onset,
+    // and bent into its limit
+    function automatic real assist_current(input real overdrive, input real width,
+                                           input real gain, input real limit,
+                                           input real knee);
+        return limited(gain * width * softplus(overdrive / width), limit, knee);
+    endfunction
+
     function automatic real test_current(input real level);
         real v;
         v = (level > 0.0) ? level : 0.0;
@@ -173,6 +181,7 @@ module vashi_model #(
     real  vin_last;
     logic first = 1'b1;
     real i_pass, i_load, i_clamp, i_gate, i_replica, i_down, i_up;
+    real droop_out, droop_vg, release_out, release_vg;
     real c_gate, c_out, determinant, drive_out, drive_gate;
     real dv_out, dv_gate;
 
@@ -220,10 +229,31 @@ module vashi_model #(
             if (en && (below || start)) i_gate = i_gate - i_down;
             if (en && above)            i_gate = i_gate + i_up;
 
+            // Assists, both held off while the start-up latch is set. The droop
+            // half sources into vout and sinks from vg, the release half shunts
+            // vout and sources into vg.
+            droop_out   = 0.0;
+            droop_vg    = 0.0;
+            release_out = 0.0;
+            release_vg  = 0.0;
+            if (en && !start) begin
+                droop_out   = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
+                                             DROOP_OUT_GAIN, DROOP_OUT_LIMIT, DROOP_OUT_KNEE);
+                droop_vg    = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
+                                             DROOP_VG_GAIN, DROOP_VG_LIMIT, DROOP_VG_KNEE);
+                release_out = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
+                                             RELEASE_OUT_GAIN, RELEASE_OUT_LIMIT,
+                                             RELEASE_OUT_KNEE);
+                release_vg  = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
+                                             RELEASE_VG_GAIN, RELEASE_VG_LIMIT,
+                                             RELEASE_VG_KNEE);
+            end
+            i_gate = i_gate - droop_vg + release_vg;
+
             // charge balance of vout and vg, with Cg returned to vin
             c_out  = C_LOAD + C_VOUT_WIRE;
             c_gate = gate_capacitance(vg);
-            drive_out = (i_pass - i_load - i_clamp) * STEP;
+            drive_out = (i_pass - i_load - i_clamp + droop_out - release_out) * STEP;
             if (!en) begin
                 // gate clamped to vin while disabled
                 dv_gate = vin - vin_last;

@@ -166,6 +166,12 @@ def test_model_table_puts_the_compared_figures_first(project):
     assert "Cc (pF)\n     - 155.7\n     - 157.1\n     - not run" in text
 
 
+def test_model_table_says_the_model_holds_the_assist(project):
+    text = datasheet.model_table(RUNS / "vashi", LABEL)
+    lead = text.split(".. list-table::")[0]
+    assert "both halves of the transient assist" in lead
+
+
 def test_model_table_without_a_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no model bench run"):
         datasheet.model_table(tmp_path, LABEL)

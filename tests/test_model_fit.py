@@ -90,6 +90,91 @@ def test_coupling_splits_the_gate_capacitance():
 
 
 # ------------------------------------------------------------------------------
+# Transient assist
+# ------------------------------------------------------------------------------
+
+DROOP   = {"threshold": 1.15, "width": 2.5e-3, "out_gain": 40e-3, "out_limit": 4.5e-3,
+           "out_knee": 2.8, "vg_gain": 20e-3, "vg_limit": 1.9e-3, "vg_knee": 2.9}
+RELEASE = {"threshold": 1.245, "width": 1e-3, "out_gain": 10e-3, "out_limit": 1.2e-3,
+           "out_knee": 2.6, "vg_gain": 5e-3, "vg_limit": 0.48e-3, "vg_knee": 2.7}
+SWEEP   = np.arange(0.9, 1.5005, 2e-3)
+
+
+def assist_sweep(droop=DROOP, release=RELEASE):
+    """Currents into vout and vg of both halves through one sweep of vout."""
+    droop_out, droop_vg = fit.assist_half(SWEEP, droop, "droop")
+    release_out, release_vg = fit.assist_half(SWEEP, release, "release")
+    return droop_out + release_out, droop_vg + release_vg
+
+
+def test_assist_halves_have_their_signs():
+    low_out, low_vg = fit.assist_half(1.0, DROOP, "droop")
+    high_out, high_vg = fit.assist_half(1.4, RELEASE, "release")
+    assert low_out > 1e-3 and low_vg < -1e-3
+    assert high_out < -0.5e-3 and high_vg > 0.2e-3
+    idle = [fit.assist_half(1.2, DROOP, "droop"), fit.assist_half(1.2, RELEASE, "release")]
+    assert np.abs(idle).max() < 1e-9
+
+
+def test_assist_current_is_proportional_then_limited():
+    # 10 mV past the threshold, well above the onset and below the limit
+    assert fit.assist_current(10e-3, 0.1e-3, 40e-3, 1.0, 2.0) == pytest.approx(0.4e-3, rel=1e-3)
+    assert fit.assist_current(1.0, 0.1e-3, 40e-3, 4.5e-3, 8.0) == pytest.approx(4.5e-3, rel=1e-3)
+    assert fit.assist_current(-10e-3, 0.1e-3, 40e-3, 4.5e-3, 2.0) < 1e-12
+
+
+@pytest.mark.parametrize("half, truth", [("droop", DROOP), ("release", RELEASE)])
+def test_assist_fit_recovers_each_half(half, truth):
+    found = fit.fit_assist(SWEEP, *assist_sweep(), half)
+    assert found["threshold"] == pytest.approx(truth["threshold"], abs=1e-3)
+    for name in ("out_gain", "out_limit", "vg_gain", "vg_limit"):
+        assert found[name] == pytest.approx(truth[name], rel=0.05), name
+
+
+def test_assist_fit_sees_a_doubled_output():
+    into_out, into_vg = assist_sweep(droop=dict(DROOP, out_gain=80e-3, out_limit=9e-3))
+    found = fit.fit_assist(SWEEP, into_out, into_vg, "droop")
+    assert found["out_gain"] == pytest.approx(80e-3, rel=0.05)
+    assert found["out_limit"] == pytest.approx(9e-3, rel=0.05)
+    assert found["vg_limit"] == pytest.approx(DROOP["vg_limit"], rel=0.05)
+
+
+def test_assist_fit_follows_a_moved_threshold():
+    into_out, into_vg = assist_sweep(release=dict(RELEASE, threshold=1.265))
+    found = fit.fit_assist(SWEEP, into_out, into_vg, "release")
+    assert found["threshold"] == pytest.approx(1.265, abs=1e-3)
+
+
+def test_assist_fit_refuses_a_swapped_edge():
+    # a droop half that acts above its threshold, mirrored about 1.2 V
+    mirrored_out, mirrored_vg = fit.assist_half(2.4 - SWEEP, DROOP, "droop")
+    with pytest.raises(fit.FitError, match="droop: current into out never reaches 5 uA"):
+        fit.fit_assist(SWEEP, mirrored_out, mirrored_vg, "droop")
+    into_out, into_vg = assist_sweep()
+    # a droop current that is largest near its threshold
+    fading = np.where(SWEEP < 1.15, 1e-3 * np.exp((SWEEP - 1.15) / 0.02), 0.0)
+    with pytest.raises(fit.FitError, match="droop: current into out falls away"):
+        fit.fit_assist(SWEEP, fading, into_vg, "droop")
+
+
+def test_assist_fit_refuses_a_wrong_sign():
+    into_out, into_vg = assist_sweep()
+    with pytest.raises(fit.FitError, match="release: current into vg never reaches 5 uA"):
+        fit.fit_assist(SWEEP, into_out, -into_vg, "release")
+    with pytest.raises(fit.FitError, match="droop: current into out never reaches 5 uA"):
+        fit.fit_assist(SWEEP, -into_out, into_vg, "droop")
+
+
+def test_assist_fit_needs_its_side_of_the_sweep():
+    into_out, into_vg = assist_sweep()
+    below = SWEEP < 1.2
+    with pytest.raises(fit.FitError, match="release: only 0 points"):
+        fit.fit_assist(SWEEP[below], into_out[below], into_vg[below], "release")
+    with pytest.raises(fit.FitError, match="no assist half named rise"):
+        fit.fit_assist(SWEEP, into_out, into_vg, "rise")
+
+
+# ------------------------------------------------------------------------------
 # Phases and comparators
 # ------------------------------------------------------------------------------
 

@@ -43,7 +43,7 @@ cw_below   below   0 20f
 * Offsets of the input from the middle of the two taps, which start-up
 * kicks move by several mV at ss_cold. First 20 mV steps out of the dead
 * zone and back, each at two clock phases once the bias has settled from its
-* enable kick, then a ramp through each threshold at 33 mV/us, and last
+* enable kick, then a ramp through each threshold at 67 mV/us, and last
 * returns into the dead zone at 0.35 V/us, the slope of a step recovery, each
 * at two clock phases.
 vshift   shift 0 pwl(
@@ -57,9 +57,9 @@ vshift   shift 0 pwl(
 + 1380n  0m    1381n  -20m
 + 1430n  -20m  1431n  0m
 + 1500n  0m    1501n  4m
-+ 1800n  14m   1801n  0m
++ 1800n  24m   1801n  0m
 + 1850n  0m    1851n  -4m
-+ 2150n  -14m  2151n  0m
++ 2150n  -24m  2151n  0m
 + 2200n  0m    2201n  -25m
 + 2260n  -25m  2346n  5m
 + 2376n  0m    2377n  25m
