@@ -413,6 +413,10 @@ MODEL_TITLES = {
     "release_vg_limit_ma":          "Release assist source into vg, limit (mA)",
     "release_out_gain_ms":          "Release assist shunt from vout, gain (mS)",
     "release_vg_gain_ms":           "Release assist source into vg, gain (mS)",
+    "droop_delay_ns":               "Droop assist delay (ns)",
+    "droop_tau_ns":                 "Droop assist pole (ns)",
+    "release_delay_ns":             "Release assist delay (ns)",
+    "release_tau_ns":               "Release assist pole (ns)",
     "test_load_ma":                 "Test load at 1.2 V (mA)",
     "test_load_edge_ns":            "Test load edge (ns)",
 }

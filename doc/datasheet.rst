@@ -284,7 +284,8 @@ through fitted ratios, limits and floors, and the test load has its fitted curre
 
 The model also holds both halves of the transient assist. Each half is a continuous-time element on vout with one
 threshold. Past it, the half drives one current into vout and one into vg, each proportional to the overdrive after
-a soft onset and bent smoothly into its own limit. The droop half acts below its threshold, sourcing into vout and
+a soft onset and bent smoothly into its own limit. Both currents follow these static curves after a delay and
+through one pole, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing into vout and
 sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both are held off
 while en is low and while the start-up latch is set, as in the block.
 
@@ -295,8 +296,9 @@ slowly there, and the fit weighs each level by its relative error down to 0.5 uA
 sweep of vout from 0.9 to 1.5 V with the block biased from the pump's nbias and fed by the ladder's taps, as in the
 macro, and with vg held midway between its light-load and full-load levels of the coupling run. The droop half is
 fitted on the points below 1.2 V and the release half on those above, each to within a few percent of its largest
-current. Because the sweep is static, the model leaves out the detectors' own delay and the droop detector's
-feed-forward capacitor.
+current. The same deck then drives vout through a droop to 1.02 V and an overshoot to 1.375 V, with the slopes of a
+load step and its release, and each half's delay and pole are fitted to its currents through its own edge. On the
+fast droop the block's current overshoots its static curve for a few ns, which the model leaves out.
 
 The bench then runs the model and a transistor run of its own of the whole circuit with the same load: a 0.5 to
 10 mA step and, 0.8 us later, a release to 50 uA. The model starts from enable at 0.5 us and steps at 6.0 us. The

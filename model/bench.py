@@ -59,6 +59,9 @@ HIGH_RETURNS  = [(2437e-9, 2553e-9), (2890e-9, 3000e-9)]
 QUIET_TAPS    = (20e-9, 90e-9)
 PHASES_FROM   = 0.3e-6
 
+# assist edges of assist.sp, each window from its start to the next edge
+ASSIST_EDGES  = {"droop": (20e-9, 120e-9), "release": (120e-9, 320e-9)}
+
 # The model's step and release come after its own start-up from enable at
 # 0.5 us. The transistor deck starts settled and steps at 1 us, and both are
 # measured from their load edges.
@@ -281,6 +284,11 @@ def assist_fit(folder, spice, coupling):
     data = sweep_table(folder / "assist.dat", "vout", ["iout", "ivg", "droop_tap", "rise_tap"])
     halves = {half: fit.fit_assist(data["vout"], data["iout"], data["ivg"], half)
               for half in fit.HALVES}
+    edges = table(folder / "assist_edges.dat", ["vout", "iout", "ivg"])
+    timing = fit.fit_assist_timing(edges["time"], edges["vout"], edges["iout"], edges["ivg"],
+                                   halves, ASSIST_EDGES)
+    for half, found in timing.items():
+        halves[half].update(delay=found["delay"], tau=found["tau"], timing_rms=found["rms"])
     taps = {"droop": float(np.mean(data["droop_tap"])), "release": float(np.mean(data["rise_tap"]))}
     return halves, taps
 
@@ -396,6 +404,8 @@ def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, 
         for name in ("threshold", "width", "out_gain", "out_limit", "out_knee",
                      "vg_gain", "vg_limit", "vg_knee"):
             values[f"{half}_{name}".upper()] = fitted[name]
+        values[f"{half}_delay_ns".upper()] = fitted["delay"] * 1e9
+        values[f"{half}_tau_ns".upper()] = fitted["tau"] * 1e9
     return values
 
 
@@ -533,6 +543,9 @@ def main():
         emit(f"{half}_out_gain_ms", fitted["out_gain"] * 1e3)
         emit(f"{half}_vg_gain_ms", fitted["vg_gain"] * 1e3)
         emit(f"{half}_fit_rms", fitted["rms"])
+        emit(f"{half}_delay_ns", fitted["delay"] * 1e9)
+        emit(f"{half}_tau_ns", fitted["tau"] * 1e9)
+        emit(f"{half}_timing_rms", fitted["timing_rms"])
     emit("test_load_ma", load["at_nominal"] * 1e3)
     emit("test_load_edge_ns", load_timing["rise_10_90"] * 1e9)
 

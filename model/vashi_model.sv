@@ -31,6 +31,7 @@ module vashi_model #(
     localparam real C_LOAD       = 200e-12;
     localparam real BENCH_KNEE   = 0.2;
     localparam real VOUT_NOMINAL = 1.2;
+    localparam int  DELAY_SLOTS  = 4096;
 
     // -------------------------------------------------------------------------
     // Device curves
@@ -182,6 +183,15 @@ module vashi_model #(
     logic first = 1'b1;
     real i_pass, i_load, i_clamp, i_gate, i_replica, i_down, i_up;
     real droop_out, droop_vg, release_out, release_vg;
+    real droop_hold, release_hold;
+    real target_droop_out, target_droop_vg, target_release_out, target_release_vg;
+
+    // Delay lines of the assist targets, one slot for each integration step.
+    // Each delay is rounded to a whole step.
+    real droop_out_line[DELAY_SLOTS], droop_vg_line[DELAY_SLOTS];
+    real release_out_line[DELAY_SLOTS], release_vg_line[DELAY_SLOTS];
+    int  slot = 0;
+    int  droop_lag, release_lag;
     real c_gate, c_out, determinant, drive_out, drive_gate;
     real dv_out, dv_gate;
 
@@ -192,6 +202,23 @@ module vashi_model #(
         load_level = 0.0;
         high_raw   = 1'b0;
         low_raw    = 1'b0;
+
+        droop_out    = 0.0;
+        droop_vg     = 0.0;
+        release_out  = 0.0;
+        release_vg   = 0.0;
+        droop_hold   = $exp(-STEP_NS / DROOP_TAU_NS);
+        release_hold = $exp(-STEP_NS / RELEASE_TAU_NS);
+        droop_lag    = $rtoi(DROOP_DELAY_NS / STEP_NS + 0.5);
+        release_lag  = $rtoi(RELEASE_DELAY_NS / STEP_NS + 0.5);
+        if (droop_lag >= DELAY_SLOTS || release_lag >= DELAY_SLOTS)
+            $fatal(1, "assist delay longer than %0d steps", DELAY_SLOTS);
+        for (int index = 0; index < DELAY_SLOTS; index++) begin
+            droop_out_line[index]   = 0.0;
+            droop_vg_line[index]    = 0.0;
+            release_out_line[index] = 0.0;
+            release_vg_line[index]  = 0.0;
+        end
 
         forever begin
             #(STEP_NS);
@@ -231,23 +258,40 @@ module vashi_model #(
 
             // Assists, both held off while the start-up latch is set. The droop
             // half sources into vout and sinks from vg, the release half shunts
-            // vout and sources into vg.
-            droop_out   = 0.0;
-            droop_vg    = 0.0;
-            release_out = 0.0;
-            release_vg  = 0.0;
+            // vout and sources into vg. Each half's outputs follow their static
+            // curves through a delay and one pole of their own.
+            target_droop_out   = 0.0;
+            target_droop_vg    = 0.0;
+            target_release_out = 0.0;
+            target_release_vg  = 0.0;
             if (en && !start) begin
-                droop_out   = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
-                                             DROOP_OUT_GAIN, DROOP_OUT_LIMIT, DROOP_OUT_KNEE);
-                droop_vg    = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
-                                             DROOP_VG_GAIN, DROOP_VG_LIMIT, DROOP_VG_KNEE);
-                release_out = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
-                                             RELEASE_OUT_GAIN, RELEASE_OUT_LIMIT,
-                                             RELEASE_OUT_KNEE);
-                release_vg  = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
-                                             RELEASE_VG_GAIN, RELEASE_VG_LIMIT,
-                                             RELEASE_VG_KNEE);
+                target_droop_out   = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
+                                                    DROOP_OUT_GAIN, DROOP_OUT_LIMIT,
+                                                    DROOP_OUT_KNEE);
+                target_droop_vg    = assist_current(DROOP_THRESHOLD - vout, DROOP_WIDTH,
+                                                    DROOP_VG_GAIN, DROOP_VG_LIMIT,
+                                                    DROOP_VG_KNEE);
+                target_release_out = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
+                                                    RELEASE_OUT_GAIN, RELEASE_OUT_LIMIT,
+                                                    RELEASE_OUT_KNEE);
+                target_release_vg  = assist_current(vout - RELEASE_THRESHOLD, RELEASE_WIDTH,
+                                                    RELEASE_VG_GAIN, RELEASE_VG_LIMIT,
+                                                    RELEASE_VG_KNEE);
             end
+            droop_out_line[slot]   = target_droop_out;
+            droop_vg_line[slot]    = target_droop_vg;
+            release_out_line[slot] = target_release_out;
+            release_vg_line[slot]  = target_release_vg;
+            target_droop_out   = droop_out_line[(slot - droop_lag + DELAY_SLOTS) % DELAY_SLOTS];
+            target_droop_vg    = droop_vg_line[(slot - droop_lag + DELAY_SLOTS) % DELAY_SLOTS];
+            target_release_out = release_out_line[(slot - release_lag + DELAY_SLOTS) % DELAY_SLOTS];
+            target_release_vg  = release_vg_line[(slot - release_lag + DELAY_SLOTS) % DELAY_SLOTS];
+            slot = (slot + 1) % DELAY_SLOTS;
+
+            droop_out   = target_droop_out   + (droop_out   - target_droop_out)   * droop_hold;
+            droop_vg    = target_droop_vg    + (droop_vg    - target_droop_vg)    * droop_hold;
+            release_out = target_release_out + (release_out - target_release_out) * release_hold;
+            release_vg  = target_release_vg  + (release_vg  - target_release_vg)  * release_hold;
             i_gate = i_gate - droop_vg + release_vg;
 
             // charge balance of vout and vg, with Cg returned to vin

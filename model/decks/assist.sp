@@ -31,7 +31,10 @@ vmid     mid 0 1.2
 * Assist on a swept output and a held gate
 * ------------------------------------------------------------------------------
 
-vout     vout 0 1.2
+* DC level for the sweep, then a droop and an overshoot with the slopes of a
+* load step and its release
+vout     vout 0 dc 1.2 pwl(0 1.2 20n 1.2 24n 1.14 28n 1.02 32n 1.04 40n 1.2 120n 1.2
++                          130n 1.3 145n 1.375 170n 1.35 320n 1.22)
 vgate    vg 0 {vg_hold}
 vstart   start 0 0
 xassist  vout vg vref_droop vref_rise nbias vin start vin 0 transient_assist
@@ -48,6 +51,13 @@ let rise_tap  = v(vref_rise)
 set wr_singlescale
 set wr_vecnames
 wrdata assist.dat iout ivg droop_tap rise_tap
+
+* the same currents through the two edges
+save v(vout) i(vout) i(vgate)
+tran 0.05n 320n
+let iout = i(vout)
+let ivg  = i(vgate)
+wrdata assist_edges.dat v(vout) iout ivg
 .endc
 
 .end
