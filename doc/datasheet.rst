@@ -235,8 +235,8 @@ row ``test_count`` compares the count with the recovery measured on the transist
 =================
 
 All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the tables
-of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c, on the extracted core
-and, for the model, on the model fitted at each corner.
+of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c on the extracted core,
+except the model's, which come from the runs of section 7 with the model fitted at each corner.
 
 .. figure:: datasheet/load_step.png
 
@@ -258,8 +258,8 @@ and, for the model, on the model fitted at each corner.
 
 .. figure:: datasheet/model.png
 
-   Output after the 0.5 to 10 mA step from the model bench at each corner, transistors (solid, extracted core) and
-   the real-number model fitted at the same corner (dashed).
+   Output after the 0.5 to 10 mA step and the release from the model bench at each corner, transistors (solid,
+   extracted core) and the real-number model fitted at the same corner (dashed).
 
 .. figure:: layout/cmp_pair.png
 
@@ -285,9 +285,9 @@ through fitted ratios, limits and floors, and the test load has its fitted curre
 The model also holds both halves of the transient assist. Each half is a continuous-time element on vout with one
 threshold. Past it, the half drives one current into vout and one into vg, each proportional to the overdrive after
 a soft onset and bent smoothly into its own limit. Both currents follow these static curves after a delay and
-through one pole, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing into vout and
-sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both are held off
-while en is low and while the start-up latch is set, as in the block.
+through one pole, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing
+into vout and sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both
+are held off while en is low and while the start-up latch is set, as in the block.
 
 The model bench (``model/bench.py``) fits these parameters at each corner from short runs of the blocks, with the
 drawn blocks from their extracted layouts. The pump is fitted on a staircase of held gate levels from 10 uA to
@@ -313,13 +313,19 @@ written by ``make model-params``.
 
 .. include:: datasheet/model.rst
 
-In the ``signoff sim`` runs of the model bench at tt and ss_cold of commit 1e9bfeb (extracted core), the model's
-undershoot was 2.1 and 3.5 mV above the transistors' and its release margin 34.9 and 29.4 mV below. After the
-release the model peaks about 12 mV higher and then falls about 9% slower, because its fitted up current at 30 to 50
-uA of pass current is 6 to 12% below the pump's. The rest of the difference is the tap kick of section 8, which the
-model does not have and which lifts the transistors' vref_hi by about 11 mV 3 us after the release at tt. The
-records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep over
-5 ms) run on the model with the committed typical parameters, which equal the tt fit, and are in ``doc/model-
+The table above and the model's figure in section 6 come from ``signoff sim`` runs of the model bench of commit
+55d2893, one at each corner. The transistor runs hold the drawn blocks from their extracted layouts and the other blocks, the
+transient assist among them, from their schematics. The model's undershoot was 1.4 mV below the transistors' at
+tt, 6.0 mV above at ss_cold and 10.7 mV below at ff_hot. At tt the model peaked at 1.390 V after the release against
+the transistors' 1.385 V. The droop half's delay and pole fit its block's currents with an rms error of 8.5, 14.1
+and 5.1% of their peak at tt, ss_cold and ff_hot. Most of that error is a kick of the droop current above its static curve on
+a fast droop, which the model leaves out, and it is described in the failure note "Timing of the assist in the
+model". At ff_hot the fitted droop threshold (1.191 V) lies above the release threshold (1.185 V), so both halves
+act at rest. Between the edges the transistors' output there moves by 7 to 10 mV peak to peak about 1.19 V, and
+the model's by 5 mV or less.
+
+The records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep
+over 5 ms) run on the model with the committed typical parameters, which equal the tt fit, and are in ``doc/model-
 records.rst``.
 
 8. Limits not met

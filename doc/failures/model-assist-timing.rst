@@ -31,5 +31,6 @@ Three forms were fitted to that transient in the model bench's block deck.
      - droop fit error 14.4% at tt and 64% at ss_cold, not kept
 
 The model now takes a delay and one pole for each half, with the fit's error measured against the larger of the
-block's and the static curve's peak. The kick of the feed-forward capacitor is not modelled. In the final runs of
-the model bench the undershoot less the transistors' is given in the model section of the datasheet.
+block's and the static curve's peak. The kick above the static curve is not modelled. In the ``signoff sim`` runs
+of the model bench of commit 55d2893 the droop half's fit error was 8.5, 14.1 and 5.1% at tt, ss_cold and ff_hot,
+and the model's undershoot less the transistors' was -1.4, 6.0 and -10.7 mV.
