@@ -25,7 +25,9 @@ xcmp_lo vout vref_lo live1 live2 az1 az1_b az2 az2_b nbias pbias en
 * Gate loop and load
 * ------------------------------------------------------------------------------
 
-xpump above below en vref vg nbias pbias start vin vss charge_pump
+* pump requests, held in the start-up direction until the comparator bias is up
+xready  above below nbias up dn vin vss bias_ready
+xpump   up dn en vref vg nbias pbias start vin vss charge_pump
 xpass vin vg vout pass_stage
 xload load_on vout vin vss test_load
 
@@ -53,6 +55,8 @@ cw_nbias   nbias   vss 20f
 cw_pbias   pbias   vss 20f
 cw_above   above   vss 20f
 cw_below   below   vss 20f
+cw_up      up      vss 20f
+cw_dn      dn      vss 20f
 cw_en      en      vss 20f
 cw_load_on load_on vss 20f
 cw_vref    vref    vss 20f
