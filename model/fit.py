@@ -304,7 +304,7 @@ def assist_response(current, step, delay, tau):
 
 
 def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.05e-9,
-                      passes=2, longest=30e-9):
+                      passes=2, longest=100e-9):
     """Delay and pole through which each half's outputs follow vout.
 
     Both outputs of a half share its delay and pole, which are fitted in the

@@ -223,6 +223,13 @@ def test_assist_timing_sees_a_doubled_delay_and_pole():
     assert_timing(found, doubled)
 
 
+def test_assist_timing_finds_a_slow_release():
+    slow = {"droop": TIMING["droop"], "release": (60e-9, 40e-9)}
+    found = fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(timing=slow), HALVES,
+                                  WINDOWS)
+    assert_timing(found, slow)
+
+
 def test_assist_timing_counts_the_other_half():
     # release threshold inside the droop's range, so both halves act at once
     overlapping = {"droop": DROOP, "release": dict(RELEASE, threshold=1.185)}
