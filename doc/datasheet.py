@@ -414,9 +414,9 @@ MODEL_TITLES = {
     "release_out_gain_ms":          "Release assist shunt from vout, gain (mS)",
     "release_vg_gain_ms":           "Release assist source into vg, gain (mS)",
     "droop_delay_ns":               "Droop assist delay (ns)",
-    "droop_tau_ns":                 "Droop assist pole (ns)",
+    "droop_rise_ns":                "Droop assist rise time (ns)",
     "release_delay_ns":             "Release assist delay (ns)",
-    "release_tau_ns":               "Release assist pole (ns)",
+    "release_rise_ns":              "Release assist rise time (ns)",
     "test_load_ma":                 "Test load at 1.2 V (mA)",
     "test_load_edge_ns":            "Test load edge (ns)",
 }

@@ -288,7 +288,7 @@ def assist_fit(folder, spice, coupling):
     timing = fit.fit_assist_timing(edges["time"], edges["vout"], edges["iout"], edges["ivg"],
                                    halves, ASSIST_EDGES)
     for half, found in timing.items():
-        halves[half].update(delay=found["delay"], tau=found["tau"], timing_rms=found["rms"])
+        halves[half].update(delay=found["delay"], rise=found["rise"], timing_rms=found["rms"])
     taps = {"droop": float(np.mean(data["droop_tap"])), "release": float(np.mean(data["rise_tap"]))}
     return halves, taps
 
@@ -405,7 +405,7 @@ def parameters(ut, pass_parameters, coupling, delays, phases, levels, down, up, 
                      "vg_gain", "vg_limit", "vg_knee"):
             values[f"{half}_{name}".upper()] = fitted[name]
         values[f"{half}_delay_ns".upper()] = fitted["delay"] * 1e9
-        values[f"{half}_tau_ns".upper()] = fitted["tau"] * 1e9
+        values[f"{half}_rise_ns".upper()] = fitted["rise"] * 1e9
     return values
 
 
@@ -544,7 +544,7 @@ def main():
         emit(f"{half}_vg_gain_ms", fitted["vg_gain"] * 1e3)
         emit(f"{half}_fit_rms", fitted["rms"])
         emit(f"{half}_delay_ns", fitted["delay"] * 1e9)
-        emit(f"{half}_tau_ns", fitted["tau"] * 1e9)
+        emit(f"{half}_rise_ns", fitted["rise"] * 1e9)
         emit(f"{half}_timing_rms", fitted["timing_rms"])
     emit("test_load_ma", load["at_nominal"] * 1e3)
     emit("test_load_edge_ns", load_timing["rise_10_90"] * 1e9)

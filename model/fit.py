@@ -4,7 +4,6 @@
 
 import numpy as np
 from scipy.optimize import brentq, curve_fit, least_squares, minimize
-from scipy.signal import lfilter
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -283,13 +282,18 @@ def fit_assist(vout, into_out, into_vg, half, split=1.2):
     return finite_parameters(parameters, f"{half} assist")
 
 
-def lagged(current, step, tau):
-    """Samples spaced by step through one first-order pole of time constant
-    tau, each held over the step that ends on it, as the model integrates it."""
+def slewed(current, step, rate):
+    """Samples spaced by step, whose magnitude rises at no more than rate
+    (A/s) and falls at once, as the model integrates it."""
     current = np.asarray(current, dtype=float)
-    hold = np.exp(-step / tau)
-    output, _ = lfilter([1 - hold], [1, -hold], current, zi=[hold * current[0]])
-    return output
+    sign = np.where(current < 0, -1.0, 1.0)
+    most = rate * step
+    output = np.empty_like(current)
+    level = 0.0
+    for index, target in enumerate(np.abs(current)):
+        level = min(target, level + most)
+        output[index] = level
+    return sign * output
 
 
 def delayed(current, step, delay):
@@ -299,19 +303,21 @@ def delayed(current, step, delay):
     return np.interp(index, np.arange(current.size), current)
 
 
-def assist_response(current, step, delay, tau):
-    return lagged(delayed(current, step, delay), step, tau)
+def assist_response(current, step, delay, rise, limit):
+    """One assist output after its delay, rising by at most its limit per rise time."""
+    return slewed(delayed(current, step, delay), step, limit / rise)
 
 
-def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.05e-9,
+def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.1e-9,
                       passes=2, longest=100e-9):
-    """Delay and pole through which each half's outputs follow vout.
+    """Delay and rise time through which each half's outputs follow vout.
 
-    Both outputs of a half share its delay and pole, which are fitted in the
+    Each output of a half follows its static curve after the half's delay,
+    rising by at most its own limit in one rise time and falling at once. Both are fitted in the
     window around that half's own edge, with errors taken against the larger
     of the block's and the static curve's peak. The halves are fitted in
-    turn, each with the others through their latest delay and pole, so that
-    one acting across the other's edge is counted.
+    turn, each with the others at their latest timing, so that one acting
+    across the other's edge is counted.
     """
     data = checked(20, time=time, vout=vout, into_out=into_out, into_vg=into_vg)
     if np.any(np.diff(data["time"]) <= 0):
@@ -321,11 +327,12 @@ def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.05e
     measured = [np.interp(grid, data["time"], data["into_out"]),
                 np.interp(grid, data["time"], data["into_vg"])]
 
-    static, inside, peaks = {}, {}, {}
+    static, inside, peaks, limits = {}, {}, {}, {}
     for half, window in windows.items():
         if half not in HALVES or half not in halves:
             raise FitError(f"no fitted assist half named {half}")
         static[half] = assist_half(vout, halves[half], half)
+        limits[half] = [halves[half]["out_limit"], halves[half]["vg_limit"]]
         inside[half] = (grid >= window[0]) & (grid <= window[1])
         if np.count_nonzero(inside[half]) < 20:
             raise FitError(f"{half}: fewer than 20 points in its edge window")
@@ -335,36 +342,39 @@ def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.05e
         peaks[half] = [max(peak, np.abs(measured[port][inside[half]]).max())
                        for port, peak in enumerate(peaks[half])]
 
-    # delay in ns and the pole's log time constant in ns, kept within bounds
+    # delay in ns and the log of the rise time in ns, kept within bounds
     def timing(x):
         return (float(np.clip(x[0], 0.0, longest / 1e-9)) * 1e-9,
                 float(np.exp(np.clip(x[1], np.log(step / 1e-9), np.log(longest / 1e-9)))) * 1e-9)
 
+    def response(half, port, delay, rise):
+        return assist_response(static[half][port], step, delay, rise, limits[half][port])
+
     def error(half, x, found):
         residuals = []
         for port in (0, 1):
-            total = assist_response(static[half][port], step, *timing(x))
+            total = response(half, port, *timing(x))
             for other in windows:
                 if other != half:
-                    total = total + assist_response(static[other][port], step, *found[other])
+                    total = total + response(other, port, *found[other])
             residuals.append((total - measured[port])[inside[half]] / peaks[half][port])
         return float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
 
     found = {half: (0.0, step) for half in windows}
     errors = {}
-    delays = np.arange(0.0, longest / 1e-9, 0.5)
-    poles = np.log(np.geomspace(step / 1e-9, longest / 1e-9, 8))
+    delays = np.arange(0.0, longest / 1e-9, 1.0)
+    rises = np.log(np.geomspace(step / 1e-9, longest / 1e-9, 7))
     for _ in range(passes):
         for half in windows:
-            coarse = min(((error(half, (delay, pole), found), delay, pole)
-                          for delay in delays for pole in poles))
+            coarse = min(((error(half, (delay, rise), found), delay, rise)
+                          for delay in delays for rise in rises))
             result = minimize(lambda x: error(half, x, found), coarse[1:], method="Nelder-Mead",
                               options={"xatol": 1e-3, "fatol": 1e-5})
             found[half], errors[half] = timing(result.x), float(result.fun)
     for half, rms in errors.items():
         if rms > 0.25:
             raise FitError(f"{half}: assist timing fit failed, rms error {rms:.3g} of the peak")
-    return {half: {"delay": found[half][0], "tau": found[half][1], "rms": errors[half]}
+    return {half: {"delay": found[half][0], "rise": found[half][1], "rms": errors[half]}
             for half in windows}
 
 

@@ -89,6 +89,11 @@ module vashi_model #(
         return limited(gain * width * softplus(overdrive / width), limit, knee);
     endfunction
 
+    // an assist output's magnitude rises by at most most in one step
+    function automatic real rise_toward(input real level, input real target, input real most);
+        return (target < level + most) ? target : level + most;
+    endfunction
+
     function automatic real test_current(input real level);
         real v;
         v = (level > 0.0) ? level : 0.0;
@@ -183,7 +188,7 @@ module vashi_model #(
     logic first = 1'b1;
     real i_pass, i_load, i_clamp, i_gate, i_replica, i_down, i_up;
     real droop_out, droop_vg, release_out, release_vg;
-    real droop_hold, release_hold;
+    real droop_out_rise, droop_vg_rise, release_out_rise, release_vg_rise;
     real target_droop_out, target_droop_vg, target_release_out, target_release_vg;
 
     // Delay lines of the assist targets, one slot for each integration step.
@@ -207,8 +212,10 @@ module vashi_model #(
         droop_vg     = 0.0;
         release_out  = 0.0;
         release_vg   = 0.0;
-        droop_hold   = $exp(-STEP_NS / DROOP_TAU_NS);
-        release_hold = $exp(-STEP_NS / RELEASE_TAU_NS);
+        droop_out_rise   = DROOP_OUT_LIMIT * STEP_NS / DROOP_RISE_NS;
+        droop_vg_rise    = DROOP_VG_LIMIT * STEP_NS / DROOP_RISE_NS;
+        release_out_rise = RELEASE_OUT_LIMIT * STEP_NS / RELEASE_RISE_NS;
+        release_vg_rise  = RELEASE_VG_LIMIT * STEP_NS / RELEASE_RISE_NS;
         droop_lag    = $rtoi(DROOP_DELAY_NS / STEP_NS + 0.5);
         release_lag  = $rtoi(RELEASE_DELAY_NS / STEP_NS + 0.5);
         if (droop_lag >= DELAY_SLOTS || release_lag >= DELAY_SLOTS)
@@ -259,7 +266,8 @@ module vashi_model #(
             // Assists, both held off while the start-up latch is set. The droop
             // half sources into vout and sinks from vg, the release half shunts
             // vout and sources into vg. Each half's outputs follow their static
-            // curves through a delay and one pole of their own.
+            // curves after a delay of their own, rising by at most their limit in
+            // one rise time and falling at once.
             target_droop_out   = 0.0;
             target_droop_vg    = 0.0;
             target_release_out = 0.0;
@@ -288,10 +296,10 @@ module vashi_model #(
             target_release_vg  = release_vg_line[(slot - release_lag + DELAY_SLOTS) % DELAY_SLOTS];
             slot = (slot + 1) % DELAY_SLOTS;
 
-            droop_out   = target_droop_out   + (droop_out   - target_droop_out)   * droop_hold;
-            droop_vg    = target_droop_vg    + (droop_vg    - target_droop_vg)    * droop_hold;
-            release_out = target_release_out + (release_out - target_release_out) * release_hold;
-            release_vg  = target_release_vg  + (release_vg  - target_release_vg)  * release_hold;
+            droop_out   = rise_toward(droop_out,   target_droop_out,   droop_out_rise);
+            droop_vg    = rise_toward(droop_vg,    target_droop_vg,    droop_vg_rise);
+            release_out = rise_toward(release_out, target_release_out, release_out_rise);
+            release_vg  = rise_toward(release_vg,  target_release_vg,  release_vg_rise);
             i_gate = i_gate - droop_vg + release_vg;
 
             // charge balance of vout and vg, with Cg returned to vin

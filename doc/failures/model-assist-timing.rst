@@ -34,3 +34,17 @@ The model now takes a delay and one pole for each half, with the fit's error mea
 block's and the static curve's peak. The kick above the static curve is not modelled. In the ``signoff sim`` runs
 of the model bench of commit 55d2893 the droop half's fit error was 8.5, 14.1 and 5.1% at tt, ss_cold and ff_hot,
 and the model's undershoot less the transistors' was -1.4, 6.0 and -10.7 mV.
+
+The assist's detectors were then given 1 Mohm output pull-ups (commit d885d7d). On the same transient the droop
+half's current now starts 6 to 8 ns late and peaks at about half its static curve, and the release half answers
+60 to 90 ns late. With delays and poles bounded at 30 ns the release fit failed at ff_hot (error 36%), so both
+bounds were raised to 100 ns. The droop half's best fit at tt and ss_cold was then the longest pole, because a
+delayed copy of the static curve delivers more charge than the block does. That pole kept the droop current on for
+about 100 ns after the output had recovered, and in the runs of commit 10e183f the model overshot to 1.39 V at tt
+after the step while the transistors stayed in the dead zone, although its undershoot was within 2.2 mV.
+
+The pole was therefore replaced by a rise time: each output follows its static curve after the half's delay,
+rising by at most its own limit in one rise time and falling at once. On the runs of commit 10e183f this form fits
+the droop half within 5.7 to 6.9% of the peak, against 9.9 to 12.3% for the pole, and the model no longer
+overshoots after the step. The release half still fits poorly (18 to 22%), because the block's shunt stays on for
+tens of ns after the output has fallen below its threshold.
