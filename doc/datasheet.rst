@@ -284,8 +284,8 @@ through fitted ratios, limits and floors, and the test load has its fitted curre
 
 The model also holds both halves of the transient assist. Each half is a continuous-time element on vout with one
 threshold. Past it, the half drives one current into vout and one into vg, each proportional to the overdrive after
-a soft onset and bent smoothly into its own limit. Both currents follow these static curves after a delay and
-through one pole, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing
+a soft onset and bent smoothly into its own limit. Both currents follow these static curves after a delay, rising
+by at most their limit in one rise time and falling at once, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing
 into vout and sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both
 are held off while en is low and while the start-up latch is set, as in the block.
 
@@ -297,8 +297,8 @@ sweep of vout from 0.9 to 1.5 V with the block biased from the pump's nbias and 
 macro, and with vg held midway between its light-load and full-load levels of the coupling run. The droop half is
 fitted on the points below 1.2 V and the release half on those above, each to within a few percent of its largest
 current. The same deck then drives vout through a droop to 1.02 V and an overshoot to 1.375 V, with the slopes of a
-load step and its release, and each half's delay and pole are fitted to its currents through its own edge. On the
-fast droop the block's current overshoots its static curve for a few ns, which the model leaves out.
+load step and its release, and each half's delay and rise time are fitted to its currents through its own edge.
+This form only approximates the block's answer to a fast edge, so the bench prints the error of each timing fit.
 
 The bench then runs the model and a transistor run of its own of the whole circuit with the same load: a 0.5 to
 10 mA step and, 0.8 us later, a release to 50 uA. The model starts from enable at 0.5 us and steps at 6.0 us. The
@@ -314,19 +314,17 @@ written by ``make model-params``.
 .. include:: datasheet/model.rst
 
 The table above and the model's figure in section 6 come from ``signoff sim`` runs of the model bench of commit
-55d2893, one at each corner. The transistor runs hold the drawn blocks from their extracted layouts and the other blocks, the
-transient assist among them, from their schematics. The model's undershoot was 1.4 mV below the transistors' at
-tt, 6.0 mV above at ss_cold and 10.7 mV below at ff_hot. At tt the model peaked at 1.390 V after the release against
-the transistors' 1.385 V. The droop half's delay and pole fit its block's currents with an rms error of 8.5, 14.1
-and 5.1% of their peak at tt, ss_cold and ff_hot. Most of that error is a kick of the droop current above its static curve on
-a fast droop, which the model leaves out, and it is described in the failure note "Timing of the assist in the
-model". At ff_hot the fitted droop threshold (1.191 V) lies above the release threshold (1.185 V), so both halves
-act at rest. Between the edges the transistors' output there moves by 7 to 10 mV peak to peak about 1.19 V, and
-the model's by 5 mV or less.
+fbdedb5, one at each corner. The transistor runs hold the drawn blocks from their extracted layouts and the other
+blocks, the transient assist among them, from their schematics. The model's undershoot was 7.4, 8.7 and 7.7 mV
+below the transistors' at tt, ss_cold and ff_hot. After the release the model peaked at 1.462, 1.416 and 1.513 V
+against the transistors' 1.451, 1.414 and 1.498 V. The droop half's timing fits its block's currents with an rms
+error of 5.7, 6.9 and 6.6% of their peak at tt, ss_cold and ff_hot, and the release half's with 20.3, 22.0 and
+17.6%, because the block's shunt stays on for tens of ns after the output has fallen below its threshold. The
+forms tried for the timing are described in the failure note "Timing of the assist in the model".
 
 The records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep
-over 5 ms) run on the model with the committed typical parameters, which equal the tt fit, and are in ``doc/model-
-records.rst``.
+over 5 ms) are in ``doc/model-records.rst``. They were run before the model held the assist, with the typical
+parameters of that time, and have not been run on the present model.
 
 8. Limits not met
 =================
