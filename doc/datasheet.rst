@@ -406,8 +406,8 @@ row ``test_count`` compares the count with the recovery measured on the transist
 =================
 
 All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the tables
-of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c, on the extracted core
-and, for the model, on the model fitted at each corner.
+of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c on the extracted core,
+except the model's, which come from the runs of section 7 with the model fitted at each corner.
 
 .. figure:: datasheet/load_step.png
 
@@ -429,8 +429,8 @@ and, for the model, on the model fitted at each corner.
 
 .. figure:: datasheet/model.png
 
-   Output after the 0.5 to 10 mA step from the model bench at each corner, transistors (solid, extracted core) and
-   the real-number model fitted at the same corner (dashed).
+   Output after the 0.5 to 10 mA step and the release from the model bench at each corner, transistors (solid,
+   extracted core) and the real-number model fitted at the same corner (dashed).
 
 .. figure:: layout/cmp_pair.png
 
@@ -453,28 +453,49 @@ the floating gate are integrated by charge balance over C_L, Cc and Cg. The comp
 points after their decision delays, and each is masked for its own phase. The pump's currents follow the replica
 through fitted ratios, limits and floors, and the test load has its fitted current and edge.
 
+The model also holds both halves of the transient assist. Each half is a continuous-time element on vout with one
+threshold. Past it, the half drives one current into vout and one into vg, each proportional to the overdrive after
+a soft onset and bent smoothly into its own limit. Both currents follow these static curves after a delay, rising
+by at most their limit in one rise time and falling at once, which stand for the detector and its drivers. The droop half acts below its threshold, sourcing
+into vout and sinking from vg. The release half acts above its threshold, shunting vout and sourcing into vg. Both
+are held off while en is low and while the start-up latch is set, as in the block.
+
 The model bench (``model/bench.py``) fits these parameters at each corner from short runs of the blocks, with the
 drawn blocks from their extracted layouts. The pump is fitted on a staircase of held gate levels from 10 uA to
 10 mA of pass current, which dwells 500 to 800 ns at the levels below 0.35 mA because the replica mirror settles
-slowly there, and the fit weighs each level by its relative error down to 0.5 uA. The bench then runs the model and
-a transistor run of its own of the whole circuit with the same load: a 0.5 to 10 mA step at 6.0 us, as soon as the
-output has settled at ss_cold, and a release to 50 uA at 6.8 us. The figures below come from that bench. Two
-figures are compared with the transistors. The row ``model_undershoot`` bounds the model's undershoot less the
-transistors' within 25 mV at every corner. The margin below VrefH 3 us after the release is printed for both, and
-no row bounds it. The row ``model_coupling`` holds the coupling ratio that the bench fits from its own coupling run
-to at least 0.85, so a slip in Cc reaches a figure of the model itself. The typical parameters used by the
-controller's bench are committed in ``model/params/tt/vashi_params.svh`` and are written by ``make model-params``.
+slowly there, and the fit weighs each level by its relative error down to 0.5 uA. The assist is fitted from a DC
+sweep of vout from 0.9 to 1.5 V with the block biased from the pump's nbias and fed by the ladder's taps, as in the
+macro, and with vg held midway between its light-load and full-load levels of the coupling run. The droop half is
+fitted on the points below 1.2 V and the release half on those above, each to within a few percent of its largest
+current. The same deck then drives vout through a droop to 1.02 V and an overshoot to 1.375 V, with the slopes of a
+load step and its release, and each half's delay and rise time are fitted to its currents through its own edge.
+This form only approximates the block's answer to a fast edge, so the bench prints the error of each timing fit.
+
+The bench then runs the model and a transistor run of its own of the whole circuit with the same load: a 0.5 to
+10 mA step and, 0.8 us later, a release to 50 uA. The model starts from enable at 0.5 us and steps at 6.0 us. The
+transistor run starts from an operating point with vout and vg held at their settled 0.5 mA levels (vg from the
+fitted pass curve) and steps at 1 us, which saves its 5 us start-up. Both are measured from their load edges. The
+figures below come from that bench. Two figures are compared with the transistors. The row ``model_undershoot``
+bounds the model's undershoot less the transistors' within 25 mV at every corner. The margin below VrefH 3 us after
+the release is printed for both, and no row bounds it. The row ``model_coupling`` holds the coupling ratio that the
+bench fits from its own coupling run to at least 0.85, so a slip in Cc reaches a figure of the model itself. The
+typical parameters used by the controller's bench are committed in ``model/params/tt/vashi_params.svh`` and are
+written by ``make model-params``.
 
 .. include:: datasheet/model.rst
 
-In the ``signoff sim`` runs of the model bench at tt and ss_cold of commit 1e9bfeb (extracted core), the model's
-undershoot was 2.1 and 3.5 mV above the transistors' and its release margin 34.9 and 29.4 mV below. After the
-release the model peaks about 12 mV higher and then falls about 9% slower, because its fitted up current at 30 to 50
-uA of pass current is 6 to 12% below the pump's. The rest of the difference is the tap kick of section 8, which the
-model does not have and which lifts the transistors' vref_hi by about 11 mV 3 us after the release at tt. The
-records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep over
-5 ms) run on the model with the committed typical parameters, which equal the tt fit, and are in ``doc/model-
-records.rst``.
+The table above and the model's figure in section 6 come from ``signoff sim`` runs of the model bench of commit
+fbdedb5, one at each corner. The transistor runs hold the drawn blocks from their extracted layouts and the other
+blocks, the transient assist among them, from their schematics. The model's undershoot was 7.4, 8.7 and 7.7 mV
+below the transistors' at tt, ss_cold and ff_hot. After the release the model peaked at 1.462, 1.416 and 1.513 V
+against the transistors' 1.451, 1.414 and 1.498 V. The droop half's timing fits its block's currents with an rms
+error of 5.7, 6.9 and 6.6% of their peak at tt, ss_cold and ff_hot, and the release half's with 20.3, 22.0 and
+17.6%, because the block's shunt stays on for tens of ns after the output has fallen below its threshold. The
+forms tried for the timing are described in the failure note "Timing of the assist in the model".
+
+The records that are too long for CI (ripple over 5 ms at each static load, a spectrum at 50 uA and a supply sweep
+over 5 ms) are in ``doc/model-records.rst``. They were run before the model held the assist, with the typical
+parameters of that time, and have not been run on the present model.
 
 8. Limits not met
 =================

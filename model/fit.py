@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import numpy as np
-from scipy.optimize import brentq, curve_fit, least_squares
+from scipy.optimize import brentq, curve_fit, least_squares, minimize
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -193,6 +193,189 @@ def fit_pump(demand, headroom, current):
     parameters = unpack(result.x)
     parameters["rms"] = rms
     return finite_parameters(parameters, "pump")
+
+
+# ------------------------------------------------------------------------------
+# Transient assist
+# ------------------------------------------------------------------------------
+
+# Side of its threshold on which each half acts (+1 below, -1 above), and the
+# sign of its current into vout and into vg.
+HALVES = {"droop":   {"edge": +1, "out": +1, "vg": -1},
+          "release": {"edge": -1, "out": -1, "vg": +1}}
+
+
+def assist_current(overdrive, width, gain, limit, knee):
+    """Magnitude of one assist output, proportional past its threshold and limited."""
+    drive = gain * width * softplus(np.asarray(overdrive, dtype=float) / width)
+    return limited(drive, limit, knee)
+
+
+def assist_half(vout, parameters, half):
+    """Signed currents of one half into vout and into vg."""
+    overdrive = HALVES[half]["edge"] * (parameters["threshold"] - np.asarray(vout))
+    currents = {}
+    for port in ("out", "vg"):
+        currents[port] = HALVES[half][port] * assist_current(
+            overdrive, parameters["width"], parameters[f"{port}_gain"],
+            parameters[f"{port}_limit"], parameters[f"{port}_knee"])
+    return currents["out"], currents["vg"]
+
+
+def fit_assist(vout, into_out, into_vg, half, split=1.2):
+    """Threshold, onset width, and gain, limit and knee of each output of one half.
+
+    Only the side of split on which the half acts is fitted, so one sweep
+    through both thresholds serves both halves.
+    """
+    if half not in HALVES:
+        raise FitError(f"no assist half named {half}")
+    data = checked(20, vout=vout, into_out=into_out, into_vg=into_vg)
+    edge = HALVES[half]["edge"]
+    used = edge * (split - data["vout"]) > 0
+    if np.count_nonzero(used) < 20:
+        raise FitError(f"{half}: only {np.count_nonzero(used)} points on its side of "
+                       f"{split} V")
+    order = np.argsort(edge * (split - data["vout"][used]))
+    vout = data["vout"][used][order]
+    measured = {"out": data["into_out"][used][order], "vg": data["into_vg"][used][order]}
+
+    # The far end of the sweep must carry the largest current, with its sign.
+    peaks = {}
+    for port, current in measured.items():
+        signed = HALVES[half][port] * current
+        peaks[port] = signed.max()
+        if peaks[port] < 5e-6:
+            raise FitError(f"{half}: current into {port} never reaches 5 uA with its sign")
+        if signed[-1] < 0.5 * peaks[port]:
+            raise FitError(f"{half}: current into {port} falls away from its threshold")
+
+    # start from the first point past a twentieth of the vout current
+    onset = vout[np.argmax(HALVES[half]["out"] * measured["out"] > 0.05 * peaks["out"])]
+    span = abs(vout[-1] - onset) + 1e-3
+    names = ["threshold", "width", "out_gain", "out_limit", "out_knee",
+             "vg_gain", "vg_limit", "vg_knee"]
+    # currents are solved in mA to keep the steps well scaled
+    scale = np.array([1.0, 1.0, 1e-3, 1e-3, 1.0, 1e-3, 1e-3, 1.0])
+
+    def unpack(x):
+        return dict(zip(names, x * scale))
+
+    def residual(x):
+        out, vg = assist_half(vout, unpack(x), half)
+        return np.concatenate([(out - measured["out"]) / peaks["out"],
+                               (vg - measured["vg"]) / peaks["vg"]])
+
+    start = [onset, 5e-3,
+             2 * peaks["out"] / span / 1e-3, peaks["out"] / 1e-3, 2.0,
+             2 * peaks["vg"] / span / 1e-3, peaks["vg"] / 1e-3, 2.0]
+    lower = [vout.min() - 0.1, 0.2e-3, 1e-3, 0.3 * start[3], 0.5,
+             1e-3, 0.3 * start[6], 0.5]
+    upper = [vout.max() + 0.1, 50e-3, 1e4, 3.0 * start[3], 30.0,
+             1e4, 3.0 * start[6], 30.0]
+    result = least_squares(residual, start, bounds=(lower, upper), max_nfev=4000)
+    rms = np.sqrt(np.mean(result.fun ** 2))
+    if not result.success or rms > 0.05:
+        raise FitError(f"{half}: assist fit failed, rms error {rms:.3g} of the peak")
+    parameters = unpack(result.x)
+    parameters["rms"] = rms
+    return finite_parameters(parameters, f"{half} assist")
+
+
+def slewed(current, step, rate):
+    """Samples spaced by step, whose magnitude rises at no more than rate
+    (A/s) and falls at once, as the model integrates it."""
+    current = np.asarray(current, dtype=float)
+    sign = np.where(current < 0, -1.0, 1.0)
+    most = rate * step
+    output = np.empty_like(current)
+    level = 0.0
+    for index, target in enumerate(np.abs(current)):
+        level = min(target, level + most)
+        output[index] = level
+    return sign * output
+
+
+def delayed(current, step, delay):
+    """Samples spaced by step, delayed by delay, with the first one held before."""
+    current = np.asarray(current, dtype=float)
+    index = np.arange(current.size) - delay / step
+    return np.interp(index, np.arange(current.size), current)
+
+
+def assist_response(current, step, delay, rise, limit):
+    """One assist output after its delay, rising by at most its limit per rise time."""
+    return slewed(delayed(current, step, delay), step, limit / rise)
+
+
+def fit_assist_timing(time, vout, into_out, into_vg, halves, windows, step=0.1e-9,
+                      passes=2, longest=100e-9):
+    """Delay and rise time through which each half's outputs follow vout.
+
+    Each output of a half follows its static curve after the half's delay,
+    rising by at most its own limit in one rise time and falling at once. Both are fitted in the
+    window around that half's own edge, with errors taken against the larger
+    of the block's and the static curve's peak. The halves are fitted in
+    turn, each with the others at their latest timing, so that one acting
+    across the other's edge is counted.
+    """
+    data = checked(20, time=time, vout=vout, into_out=into_out, into_vg=into_vg)
+    if np.any(np.diff(data["time"]) <= 0):
+        raise FitError("time is not increasing")
+    grid = np.arange(data["time"][0], data["time"][-1], step)
+    vout = np.interp(grid, data["time"], data["vout"])
+    measured = [np.interp(grid, data["time"], data["into_out"]),
+                np.interp(grid, data["time"], data["into_vg"])]
+
+    static, inside, peaks, limits = {}, {}, {}, {}
+    for half, window in windows.items():
+        if half not in HALVES or half not in halves:
+            raise FitError(f"no fitted assist half named {half}")
+        static[half] = assist_half(vout, halves[half], half)
+        limits[half] = [halves[half]["out_limit"], halves[half]["vg_limit"]]
+        inside[half] = (grid >= window[0]) & (grid <= window[1])
+        if np.count_nonzero(inside[half]) < 20:
+            raise FitError(f"{half}: fewer than 20 points in its edge window")
+        peaks[half] = [np.abs(static[half][port][inside[half]]).max() for port in (0, 1)]
+        if min(peaks[half]) < 5e-6:
+            raise FitError(f"{half}: never acts in its edge window")
+        peaks[half] = [max(peak, np.abs(measured[port][inside[half]]).max())
+                       for port, peak in enumerate(peaks[half])]
+
+    # delay in ns and the log of the rise time in ns, kept within bounds
+    def timing(x):
+        return (float(np.clip(x[0], 0.0, longest / 1e-9)) * 1e-9,
+                float(np.exp(np.clip(x[1], np.log(step / 1e-9), np.log(longest / 1e-9)))) * 1e-9)
+
+    def response(half, port, delay, rise):
+        return assist_response(static[half][port], step, delay, rise, limits[half][port])
+
+    def error(half, x, found):
+        residuals = []
+        for port in (0, 1):
+            total = response(half, port, *timing(x))
+            for other in windows:
+                if other != half:
+                    total = total + response(other, port, *found[other])
+            residuals.append((total - measured[port])[inside[half]] / peaks[half][port])
+        return float(np.sqrt(np.mean(np.concatenate(residuals) ** 2)))
+
+    found = {half: (0.0, step) for half in windows}
+    errors = {}
+    delays = np.arange(0.0, longest / 1e-9, 1.0)
+    rises = np.log(np.geomspace(step / 1e-9, longest / 1e-9, 7))
+    for _ in range(passes):
+        for half in windows:
+            coarse = min(((error(half, (delay, rise), found), delay, rise)
+                          for delay in delays for rise in rises))
+            result = minimize(lambda x: error(half, x, found), coarse[1:], method="Nelder-Mead",
+                              options={"xatol": 1e-3, "fatol": 1e-5})
+            found[half], errors[half] = timing(result.x), float(result.fun)
+    for half, rms in errors.items():
+        if rms > 0.25:
+            raise FitError(f"{half}: assist timing fit failed, rms error {rms:.3g} of the peak")
+    return {half: {"delay": found[half][0], "rise": found[half][1], "rms": errors[half]}
+            for half in windows}
 
 
 # ------------------------------------------------------------------------------

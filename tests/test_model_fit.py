@@ -90,6 +90,169 @@ def test_coupling_splits_the_gate_capacitance():
 
 
 # ------------------------------------------------------------------------------
+# Transient assist
+# ------------------------------------------------------------------------------
+
+DROOP   = {"threshold": 1.15, "width": 2.5e-3, "out_gain": 40e-3, "out_limit": 4.5e-3,
+           "out_knee": 2.8, "vg_gain": 20e-3, "vg_limit": 1.9e-3, "vg_knee": 2.9}
+RELEASE = {"threshold": 1.245, "width": 1e-3, "out_gain": 10e-3, "out_limit": 1.2e-3,
+           "out_knee": 2.6, "vg_gain": 5e-3, "vg_limit": 0.48e-3, "vg_knee": 2.7}
+SWEEP   = np.arange(0.9, 1.5005, 2e-3)
+
+
+def assist_sweep(droop=DROOP, release=RELEASE):
+    """Currents into vout and vg of both halves through one sweep of vout."""
+    droop_out, droop_vg = fit.assist_half(SWEEP, droop, "droop")
+    release_out, release_vg = fit.assist_half(SWEEP, release, "release")
+    return droop_out + release_out, droop_vg + release_vg
+
+
+def test_assist_halves_have_their_signs():
+    low_out, low_vg = fit.assist_half(1.0, DROOP, "droop")
+    high_out, high_vg = fit.assist_half(1.4, RELEASE, "release")
+    assert low_out > 1e-3 and low_vg < -1e-3
+    assert high_out < -0.5e-3 and high_vg > 0.2e-3
+    idle = [fit.assist_half(1.2, DROOP, "droop"), fit.assist_half(1.2, RELEASE, "release")]
+    assert np.abs(idle).max() < 1e-9
+
+
+def test_assist_current_is_proportional_then_limited():
+    # 10 mV past the threshold, well above the onset and below the limit
+    assert fit.assist_current(10e-3, 0.1e-3, 40e-3, 1.0, 2.0) == pytest.approx(0.4e-3, rel=1e-3)
+    assert fit.assist_current(1.0, 0.1e-3, 40e-3, 4.5e-3, 8.0) == pytest.approx(4.5e-3, rel=1e-3)
+    assert fit.assist_current(-10e-3, 0.1e-3, 40e-3, 4.5e-3, 2.0) < 1e-12
+
+
+@pytest.mark.parametrize("half, truth", [("droop", DROOP), ("release", RELEASE)])
+def test_assist_fit_recovers_each_half(half, truth):
+    found = fit.fit_assist(SWEEP, *assist_sweep(), half)
+    assert found["threshold"] == pytest.approx(truth["threshold"], abs=1e-3)
+    for name in ("out_gain", "out_limit", "vg_gain", "vg_limit"):
+        assert found[name] == pytest.approx(truth[name], rel=0.05), name
+
+
+def test_assist_fit_sees_a_doubled_output():
+    into_out, into_vg = assist_sweep(droop=dict(DROOP, out_gain=80e-3, out_limit=9e-3))
+    found = fit.fit_assist(SWEEP, into_out, into_vg, "droop")
+    assert found["out_gain"] == pytest.approx(80e-3, rel=0.05)
+    assert found["out_limit"] == pytest.approx(9e-3, rel=0.05)
+    assert found["vg_limit"] == pytest.approx(DROOP["vg_limit"], rel=0.05)
+
+
+def test_assist_fit_follows_a_moved_threshold():
+    into_out, into_vg = assist_sweep(release=dict(RELEASE, threshold=1.265))
+    found = fit.fit_assist(SWEEP, into_out, into_vg, "release")
+    assert found["threshold"] == pytest.approx(1.265, abs=1e-3)
+
+
+def test_assist_fit_refuses_a_swapped_edge():
+    # a droop half that acts above its threshold, mirrored about 1.2 V
+    mirrored_out, mirrored_vg = fit.assist_half(2.4 - SWEEP, DROOP, "droop")
+    with pytest.raises(fit.FitError, match="droop: current into out never reaches 5 uA"):
+        fit.fit_assist(SWEEP, mirrored_out, mirrored_vg, "droop")
+    into_out, into_vg = assist_sweep()
+    # a droop current that is largest near its threshold
+    fading = np.where(SWEEP < 1.15, 1e-3 * np.exp((SWEEP - 1.15) / 0.02), 0.0)
+    with pytest.raises(fit.FitError, match="droop: current into out falls away"):
+        fit.fit_assist(SWEEP, fading, into_vg, "droop")
+
+
+def test_assist_fit_refuses_a_wrong_sign():
+    into_out, into_vg = assist_sweep()
+    with pytest.raises(fit.FitError, match="release: current into vg never reaches 5 uA"):
+        fit.fit_assist(SWEEP, into_out, -into_vg, "release")
+    with pytest.raises(fit.FitError, match="droop: current into out never reaches 5 uA"):
+        fit.fit_assist(SWEEP, -into_out, into_vg, "droop")
+
+
+def test_assist_fit_needs_its_side_of_the_sweep():
+    into_out, into_vg = assist_sweep()
+    below = SWEEP < 1.2
+    with pytest.raises(fit.FitError, match="release: only 0 points"):
+        fit.fit_assist(SWEEP[below], into_out[below], into_vg[below], "release")
+    with pytest.raises(fit.FitError, match="no assist half named rise"):
+        fit.fit_assist(SWEEP, into_out, into_vg, "rise")
+
+
+def test_slewed_current_rises_at_its_rate_and_falls_at_once():
+    step = np.where((np.arange(2000) >= 500) & (np.arange(2000) < 1500), -1e-3, 0.0)
+    found = fit.slewed(step, 0.01e-9, 0.1e-3 / 1e-9)
+    assert found[600] == pytest.approx(-0.1e-3, rel=0.02)
+    assert found[1499] == pytest.approx(-1e-3)
+    assert found[1500] == 0.0
+
+
+def test_delayed_current_moves_later():
+    ramp = np.arange(100) * 1e-6
+    assert fit.delayed(ramp, 0.1e-9, 1e-9)[50] == pytest.approx(40e-6)
+    assert fit.delayed(ramp, 0.1e-9, 1e-9)[5] == 0.0
+
+
+EDGE_STEP = 0.1e-9
+EDGE_TIME = np.arange(0, 320e-9, EDGE_STEP)
+EDGE_VOUT = np.interp(EDGE_TIME, np.array([0, 20, 24, 28, 32, 40, 120, 130, 145, 170, 320]) * 1e-9,
+                      [1.2, 1.2, 1.14, 1.02, 1.04, 1.2, 1.2, 1.3, 1.375, 1.35, 1.22])
+HALVES  = {"droop": DROOP, "release": RELEASE}
+WINDOWS = {"droop": (20e-9, 120e-9), "release": (120e-9, 320e-9)}
+TIMING  = {"droop": (1.5e-9, 20e-9), "release": (5e-9, 20e-9)}
+
+
+def assist_edges(halves=HALVES, timing=TIMING):
+    """Currents of both halves through the edges, each after its own delay and rise time."""
+    into_out, into_vg = np.zeros_like(EDGE_TIME), np.zeros_like(EDGE_TIME)
+    for half, (delay, rise) in timing.items():
+        out, vg = fit.assist_half(EDGE_VOUT, halves[half], half)
+        into_out += fit.assist_response(out, EDGE_STEP, delay, rise, halves[half]["out_limit"])
+        into_vg += fit.assist_response(vg, EDGE_STEP, delay, rise, halves[half]["vg_limit"])
+    return into_out, into_vg
+
+
+def assert_timing(found, timing):
+    for half, (delay, rise) in timing.items():
+        assert found[half]["delay"] == pytest.approx(delay, abs=0.25e-9), half
+        assert found[half]["rise"] == pytest.approx(rise, rel=0.05), half
+
+
+def test_assist_timing_recovers_each_half():
+    found = fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(), HALVES, WINDOWS)
+    assert_timing(found, TIMING)
+
+
+def test_assist_timing_sees_a_doubled_delay_and_rise():
+    doubled = {"droop": (3e-9, 40e-9), "release": TIMING["release"]}
+    found = fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(timing=doubled), HALVES,
+                                  WINDOWS)
+    assert_timing(found, doubled)
+
+
+def test_assist_timing_finds_a_slow_release():
+    slow = {"droop": TIMING["droop"], "release": (60e-9, 40e-9)}
+    found = fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(timing=slow), HALVES,
+                                  WINDOWS)
+    assert_timing(found, slow)
+
+
+def test_assist_timing_counts_the_other_half():
+    # release threshold inside the droop's range, so both halves act at once
+    overlapping = {"droop": DROOP, "release": dict(RELEASE, threshold=1.185)}
+    found = fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(halves=overlapping),
+                                  overlapping, WINDOWS)
+    assert_timing({"droop": found["droop"]}, {"droop": TIMING["droop"]})
+
+
+def test_assist_timing_of_swapped_windows_fails():
+    swapped = {"droop": WINDOWS["release"], "release": WINDOWS["droop"]}
+    with pytest.raises(fit.FitError, match="droop: never acts in its edge window"):
+        fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, *assist_edges(), HALVES, swapped)
+
+
+def test_assist_timing_of_a_wrong_sign_fails():
+    into_out, into_vg = assist_edges()
+    with pytest.raises(fit.FitError, match="assist timing fit failed"):
+        fit.fit_assist_timing(EDGE_TIME, EDGE_VOUT, into_out, -into_vg, HALVES, WINDOWS)
+
+
+# ------------------------------------------------------------------------------
 # Phases and comparators
 # ------------------------------------------------------------------------------
 
