@@ -34,6 +34,8 @@ stability is shown by settling in transient rather than by a loop-gain run.
                                                          replica, latch)                            │
      en ──────────────────────────────────────────────────────────────────► start_clamp ───────────┤
      step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
+     above, below, nbias ─► bias_ready ─► up, dn to charge_pump (held in the start-up direction until the bias is up)
+     vout, vref_droop, vref_rise ─► transient_assist ─► vg (droop sink, release source), vout (source, shunt)
 
 The core (``cmp_pair``, ``phase_gen`` and ``charge_pump``) is drawn and extracted. The ladder, pass stage, test
 load, start clamp and transient assist are schematic blocks with estimated wire loads.

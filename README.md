@@ -15,6 +15,11 @@ about 40 uA from enable until the output first reaches the dead zone. A start cl
 from enable until the pass current passes about 150 uA, so that the first fall of vg cannot pull the unpowered
 output below ground through Cc.
 
+A continuous-time transient assist acts only far outside the dead zone. Its droop half trips below a ladder tap of
+1.16 V and sources current into vout with a matched sink from vg, and its release half trips above a tap of 1.24 V
+and shunts vout with a matched source into vg, so that neither half regenerates through Cc. A small `bias_ready`
+block holds the pump's requests in the start-up direction until the comparator bias is up.
+
 ## 1. Block diagram
 
 Every block is a hand-written SPICE subcircuit in `circuits/`. The top `circuits/vashi_ldo.spice` only wires them
@@ -31,6 +36,8 @@ together.
                                                      replica, latch)                            │
  en, pbias ──────────────────────────────────────────────────────────► start_clamp ────────────┤
  step_ctrl (SystemVerilog): clk start below above ─► load_on ─► test_load (switched nfet) ──────┘
+ above, below, nbias ─► bias_ready ─► up, dn to charge_pump (held in the start-up direction until the bias is up)
+ vout, vref_droop, vref_rise ─► transient_assist ─► vg (droop sink, release source), vout (source, shunt)
 ```
 
 ## 2. Results
