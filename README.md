@@ -47,42 +47,54 @@ This table is written by `doc/datasheet.py` from the same sign-off run folders a
 It gives every row of the macro and of its drawn blocks with its limit, its figure at each corner
 and its status, and names the netlist and the run of each figure.
 
-| Row                      | Limit           | tt                   | ss_cold        | ff_hot                 | Status           | Netlist and run                             |
-|--------------------------|-----------------|----------------------|----------------|------------------------|------------------|---------------------------------------------|
-| static_low               | at least 1.17 V | 1.195                | 1.195          | 1.196                  | met              | extracted core, CI run of 5914b3c           |
-| static_high              | at most 1.23 V  | 1.198                | 1.203          | 1.205                  | met              | extracted core, CI run of 5914b3c           |
-| ripple                   | at most 30 mV   | 0.5348               | 6.034          | 0.4011                 | met              | extracted core, CI run of 5914b3c           |
-| undershoot               | at most 200 mV  | 194.9                | 156.4          | 241.5                  | not met, pending | extracted core, CI run of 5914b3c           |
-| recovery                 | at most 1000 ns | 524.9                | 614.4          | 474.6                  | met              | extracted core, CI run of 5914b3c           |
-| quiescent                | at most 140 uA  | 48.05                | --             | --                     | met              | extracted core, CI run of 5914b3c           |
-| threshold_error          | -10 to 10 mV    | 2.119 to 3.739       | 1.141 to 2.414 | 3.866 to 6.893         | met              | extracted layout, CI run of 5914b3c         |
-| test_count               | -1 to 1 counts  | -0.2258              | 0.001352       | 0.1313                 | met              | extracted core, CI run of 5914b3c           |
-| coupling                 | at least 0.85   | 0.9529               | 0.9566         | 0.9482                 | met              | schematic, CI run of 5914b3c                |
-| function_typical         | at most 30 mV   | 6.399                | --             | --                     | met              | extracted core, CI run of 5914b3c           |
-| function                 | at most 30 mV   | 6.399                | 5.725          | 12.6                   | met              | extracted core, CI run of 5914b3c           |
-| startup                  | at most 10 us   | 3.583                | 4.95           | 2.354                  | met              | extracted core, CI run of 5914b3c           |
-| settling                 | at most 30 mV   | 0.0206               | 0.8703         | 18.8                   | met              | extracted core, CI run of 5914b3c           |
-| model_undershoot         | -25 to 25 mV    | 1.769                | 3.518          | -4.044                 | met              | model and extracted core, CI run of 5914b3c |
-| logic_bench              | at most 0       | 0                    | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
-| logic_checks             | at least 1      | 786                  | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
-| logic_reset              | at most 0       | 0                    | --             | --                     | met              | RTL and model, CI run of 5914b3c            |
-| flow_route               | at most 0       | 0                    | --             | --                     | met              | routed controller, CI run of 5914b3c        |
-| flow_setup               | at least 0 ns   | 9.399                | --             | --                     | met              | routed controller, CI run of 5914b3c        |
-| flow_hold                | at least 0 ns   | 0.165                | --             | --                     | met              | routed controller, CI run of 5914b3c        |
-| undershoot_stretch       | at most 120 mV  | 194.9                | --             | --                     | stretch, not met | extracted core, CI run of 5914b3c           |
-| recovery_stretch         | at most 500 ns  | 524.9                | --             | --                     | stretch, not met | extracted core, CI run of 5914b3c           |
-| release_minimum_load     | at least 0 mV   | -185.2               | -167.5         | -200.4                 | not met, pending | extracted core, CI run of 5914b3c           |
-| hold_pulses              | at most 0       | 0                    | 0              | 0                      | met              | extracted layout, CI run of 5914b3c         |
-| enable_phase             | at most 10 us   | 3.582 to 3.584       | 4.95 to 4.951  | 2.353 to 2.355         | met              | extracted core, CI run of 5914b3c           |
-| ripple_margin            | at most 20 mV   | 0.5348               | 6.034          | 0.4011                 | met              | extracted core, CI run of 5914b3c           |
-| startup_floor            | at least -0.1 V | -0.03274             | -0.03044       | -0.005773              | met              | extracted core, CI run of 5914b3c           |
-| startup_floor_phase      | at least -0.1 V | -0.03275 to -0.03273 | -0.03044       | -0.005855 to -0.005759 | met              | extracted core, CI run of 5914b3c           |
-| model_coupling           | at least 0.85   | 0.9529               | 0.9566         | 0.9482                 | met              | model and extracted core, CI run of 5914b3c |
-| tap_deviation            | at most 2 mV    | 10.57                | 8.015          | 13.64                  | not met, pending | extracted core, CI run of 5914b3c           |
-| charge_pump pump_down    | at least 30 uA  | 55.18                | 43.14          | 68.25                  | met              | extracted layout, CI run of 5914b3c         |
-| charge_pump pump_up      | 32.5 to 67.5 uA | not run              | not run        | not run                | not run          | extracted layout, CI run of 5914b3c         |
-| cmp_pair threshold_error | -10 to 10 mV    | 2.352                | 1.613          | 6.112                  | met              | extracted layout, CI run of 5914b3c         |
-| phase_gen phase_gap      | at least 1 ns   | 5.498                | 7.899          | 4.335                  | met              | extracted layout, CI run of 5914b3c         |
+| Row                            | Limit           | tt                   | ss_cold              | ff_hot               | Status           | Netlist and run                                   |
+|--------------------------------|-----------------|----------------------|----------------------|----------------------|------------------|---------------------------------------------------|
+| static_low                     | at least 1.17 V | 1.195                | 1.193                | 1.194                | met              | extracted core, CI run of a6e3160                 |
+| static_high                    | at most 1.23 V  | 1.199                | 1.202                | 1.205                | met              | extracted core, CI run of a6e3160                 |
+| ripple                         | at most 30 mV   | 0.1006               | 0.2423               | 0.7123               | met              | extracted core, CI run of a6e3160                 |
+| undershoot                     | at most 200 mV  | 189.9                | 156.5                | 224                  | not met, pending | extracted core, CI run of a6e3160                 |
+| recovery                       | at most 1000 ns | 178.4                | 248.9                | 84.25                | met              | extracted core, CI run of a6e3160                 |
+| quiescent                      | at most 140 uA  | 60.7                 | --                   | --                   | met              | extracted core, CI run of a6e3160                 |
+| threshold_error                | -10 to 10 mV    | 1.555 to 3.969       | 0.9382 to 3.162      | 3.137 to 6.045       | met              | extracted layout, CI run of a6e3160               |
+| test_count                     | -1 to 1 counts  | 0.3348               | -0.5804              | 0.2182               | met              | extracted core, CI run of a6e3160                 |
+| coupling                       | at least 0.85   | 0.9529               | 0.9566               | 0.9482               | met              | schematic, CI run of a6e3160                      |
+| function_typical               | at most 30 mV   | 17.56                | --                   | --                   | met              | extracted core, CI run of a6e3160                 |
+| function                       | at most 30 mV   | 17.56                | 15.39                | 16.98                | met              | extracted core, CI run of a6e3160                 |
+| startup                        | at most 10 us   | 3.583                | 4.952                | 2.341                | met              | extracted core, CI run of a6e3160                 |
+| settling                       | at most 30 mV   | 0.02633              | 0.02188              | 1.433                | met              | extracted core, CI run of a6e3160                 |
+| model_undershoot               | -25 to 25 mV    | -6.475               | -8.629               | -5.939               | met              | model and extracted core, CI run of a6e3160       |
+| logic_bench                    | at most 0       | 0                    | --                   | --                   | met              | RTL and model, CI run of a6e3160                  |
+| logic_checks                   | at least 1      | 786                  | --                   | --                   | met              | RTL and model, CI run of a6e3160                  |
+| logic_reset                    | at most 0       | 0                    | --                   | --                   | met              | RTL and model, CI run of a6e3160                  |
+| flow_route                     | at most 0       | 0                    | --                   | --                   | met              | routed controller, CI run of a6e3160              |
+| flow_setup                     | at least 0 ns   | 9.399                | --                   | --                   | met              | routed controller, CI run of a6e3160              |
+| flow_hold                      | at least 0 ns   | 0.165                | --                   | --                   | met              | routed controller, CI run of a6e3160              |
+| undershoot_stretch             | at most 120 mV  | 189.9                | --                   | --                   | stretch, not met | extracted core, CI run of a6e3160                 |
+| recovery_stretch               | at most 500 ns  | 178.4                | --                   | --                   | stretch, met     | extracted core, CI run of a6e3160                 |
+| overrun_margin                 | at least 0 mV   | 8.186                | 11.28                | 2.153                | met              | extracted core, CI run of a6e3160                 |
+| matrix_crossings               | at most 1       | 0                    | 1                    | 0                    | met              | extracted core, CI run of a6e3160                 |
+| matrix_settled                 | at most 0       | 0                    | 1                    | 0                    | not met, pending | extracted core, CI run of a6e3160                 |
+| release_minimum_load           | at least 0 mV   | 8.54                 | -17.59               | 13.57                | not met, pending | extracted core, CI run of a6e3160                 |
+| release_minimum_load_crossing  | at most 0       | 0                    | 0                    | 0                    | met              | extracted core, CI run of a6e3160                 |
+| release_overshoot              | at most 250 mV  | 258.1                | 217                  | 298.3                | not met, pending | extracted core, CI run of a6e3160                 |
+| assist_quiet                   | at most 0       | 0                    | 0                    | 0                    | met              | extracted core, CI run of a6e3160                 |
+| hold_pulses                    | at most 0       | 0                    | 0                    | 0                    | met              | extracted layout, CI run of a6e3160               |
+| enable_phase                   | at most 10 us   | 3.582 to 3.584       | 4.952 to 4.953       | 2.341 to 2.344       | met              | extracted core, CI run of a6e3160                 |
+| ripple_margin                  | at most 20 mV   | 0.1006               | 0.2423               | 0.7123               | met              | extracted core, CI run of a6e3160                 |
+| startup_floor                  | at least -0.1 V | -0.03268             | -0.03043             | 0.001781             | met              | extracted core, CI run of a6e3160                 |
+| startup_floor_phase            | at least -0.1 V | -0.03272 to -0.03268 | -0.03044 to -0.03043 | 0.001726 to 0.001794 | met              | extracted core, CI run of a6e3160                 |
+| model_coupling                 | at least 0.85   | 0.9529               | 0.9566               | 0.9482               | met              | model and extracted core, CI run of a6e3160       |
+| tap_deviation                  | at most 2 mV    | 9.8                  | 7.079                | 11.25                | not met, pending | extracted core, CI run of a6e3160                 |
+| assist_idle                    | at most 10 uA   | 7.927                | --                   | --                   | met              | extracted layout and schematic, CI run of a6e3160 |
+| assist_leakage                 | at most 1 uA    | 4.884e-06            | 9.361e-06            | 0.04823              | met              | extracted layout and schematic, CI run of a6e3160 |
+| assist_margin_droop            | at least 5 mV   | 29.05                | 30.5                 | 16.79                | met              | extracted layout and schematic, CI run of a6e3160 |
+| assist_margin_release          | at least 5 mV   | 20.41                | 20.09                | 20.63                | met              | extracted layout and schematic, CI run of a6e3160 |
+| assist_margin_droop_mismatch   | at least 5 mV   | not run              | not run              | not run              | not run          | extracted layout and schematic, CI run of a6e3160 |
+| assist_margin_release_mismatch | at least 5 mV   | not run              | not run              | not run              | not run          | extracted layout and schematic, CI run of a6e3160 |
+| charge_pump pump_down          | at least 30 uA  | 55.18                | 43.14                | 68.25                | met              | extracted layout, CI run of a6e3160               |
+| charge_pump pump_up            | 32.5 to 67.5 uA | 45.14                | 33.25                | 57.08                | met              | extracted layout, CI run of a6e3160               |
+| cmp_pair threshold_error       | -10 to 10 mV    | 2.745                | 1.82                 | 5.794                | met              | extracted layout, CI run of a6e3160               |
+| phase_gen phase_gap            | at least 1 ns   | 5.498                | 7.899                | 4.335                | met              | extracted layout, CI run of a6e3160               |
 <!-- end of results -->
 
 The figures above come from the CI run of 5914b3c. `make datasheet` writes the table from the sign-off's run folders
