@@ -208,8 +208,8 @@ it.
      - at most 1
 
 The droop half puts almost all of its charge on vg after the minimum, because its detector takes 6 to 9 ns to
-answer, so it shortens the recovery far more than the undershoot. The undershoot row at ff_hot and the overshoot row
-are not met (section 8).
+answer, so it shortens the recovery far more than the undershoot. The undershoot row, which fails at 125 C with
+every process and not at ff_hot alone, and the overshoot row are not met (section 8).
 
 2. Ports
 ========
@@ -240,7 +240,8 @@ The macro ``vashi_ldo`` has the ports below. Logic ports swing from vss to vin.
      - 10 MHz clock for the phases and the controller
    * - en
      - input
-     - enable, active high
+     - enable, active high; must rise only once vin is in range and stay low until vout has discharged
+       (section 3)
    * - load_on
      - input
      - test-load switch, driven by ``step_ctrl``
@@ -254,7 +255,7 @@ The macro ``vashi_ldo`` has the ports below. Logic ports swing from vss to vin.
 3. Operating conditions
 =======================
 
-Every figure in this datasheet holds for the conditions below.
+The figures are taken at the corners of section 4, which lie within the conditions below.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +282,14 @@ Every figure in this datasheet holds for the conditions below.
    * - Reference vref
      - 1.25, through 100 ohm
      - V
+
+``en`` must rise only after vin is within its range, and it must stay low until the output has discharged. An
+enable during the rail's rise, or onto a charged output, overshoots the dead zone before the output settles. In
+runs outside CI of the whole circuit with the extracted core, ``en`` tied to vin on a rail that rose in 10 ns let
+the output run up to about 1.4 V at typical and about 1.9 V with fast transistors at 125 C. An enable 0.2 to 1 us
+after a power-down at 50 uA, with the output still near 1.2 V, overshot to 1.28 to 1.41 V and stayed above 1.23 V
+for 1.4 to 3.4 us, and with slow transistors at -40 C the output was not back in the dead zone 4 us after a 1 us
+power-down.
 
 4. Electrical characteristics
 =============================
@@ -313,16 +322,15 @@ fixed seeds at each corner.
      - 125
      - low
 
-The table below gives every row of the specification and of the project, with its limit, its figure at each
-corner and its status. The last column names the netlist and the run. The CI run of 5914b3c is one run of
-``.ci/run`` on a clean clone of that commit, which took 2,936 s and gave SIGNOFF PASS for the three drawn blocks and
-SIGNOFF OPEN for the whole macro, with every failing row listed in ``signoff/pending``. "Extracted core" means the
-whole circuit with the three drawn blocks from their extracted layouts (capacitance only) and the other blocks from
-their schematics. Note that signoff marks these mixed runs "on the schematic" in its own table. "Extracted layout"
-means the drawn blocks alone. A threshold-error cell gives the mean less and plus three sigma over the 30 samples,
-and a cell with several runs (enable phases) gives their range. A row that is not met stands in
-``signoff/pending`` ("pending"), a stretch row gates nothing, and a row whose bench did not run in the named run is
-shown as not run.
+The table below gives every row of the specification and of the project, with its limit, its figure at each corner
+and its status. The last column names the netlist and the run. The CI run of a6e3160 is one run of ``.ci/run`` on a
+clean clone of that commit, which took 61 min on 8 cores, and every row that it did not meet or did not run stands
+in ``signoff/pending``. "Extracted core" means the whole circuit with the three drawn blocks from their extracted
+layouts (capacitance only) and the other blocks from their schematics. Note that signoff marks these mixed runs "on
+the schematic" in its own table. "Extracted layout" means the drawn blocks alone. A threshold-error cell gives the
+mean less and plus three sigma over the 30 samples, and a cell with several runs (enable phases) gives their range.
+A row that is not met stands in ``signoff/pending`` ("pending"), a stretch row gates nothing, and a row whose bench
+did not run in the named run is shown as not run.
 
 .. include:: datasheet/characteristics.rst
 
@@ -331,10 +339,8 @@ those rows.
 
 .. include:: datasheet/blocks.rst
 
-The row ``pump_up`` holds the up current to the plan's 50 uA within 35% at every corner. It was added after the
-run above, so the table shows it as not run. In ``signoff run signoff/charge_pump.toml`` on commit 1e9bfeb
-(extracted pump) it gave 45.1, 33.2 and 57.1 uA at tt, ss_cold and ff_hot, so ss_cold is 0.7 uA above its limit,
-and ``pump_down`` repeated the figures above.
+The row ``pump_up`` holds the up current to the plan's 50 uA within 35% at every corner. At ss_cold its 33.25 uA
+is 0.75 uA above the lower limit.
 
 The benches of the macro also print the figures below, which no row bounds.
 
@@ -343,9 +349,11 @@ The benches of the macro also print the figures below, which no row bounds.
 5. Test mode
 ============
 
-The controller ``step_ctrl`` (``rtl/step_ctrl.sv``) runs the tester's step test. When ``start`` is asserted it
-raises ``load_on`` at the next clk edge, which switches the 9.5 mA test load onto the output, and it counts clk
-periods until the output re-enters the dead zone, seen as ``below`` falling after it rose. ``below`` passes a
+The controller ``step_ctrl`` (``rtl/step_ctrl.sv``) runs the tester's step test. When ``start`` is high at a
+rising clk edge it raises ``load_on`` at that edge, which switches the test load onto the output, and it counts clk
+periods until the output re-enters the dead zone, seen as ``below`` falling after it rose. The test load is about
+9.5 mA at typical. It is higher with fast transistors, most at -40 C, where the test load and a 0.5 mA base
+together pass the 10 mA of the specification, and lower with slow transistors at 125 C. ``below`` passes a
 two-flop synchroniser, and the count starts two periods late, so the count is the number of whole clock periods
 from the edge of ``load_on`` to the fall of ``below``. The flag stays armed for a hold of eight periods after
 re-entry, which covers the pump's overrun, and then ``load_on`` falls. ``done`` rises one period later, when the
@@ -353,12 +361,14 @@ flag is through its synchroniser. ``above`` sets the flag asynchronously while a
 upper comparator shorter than a clock period is still caught. The flag is frozen one period before ``load_on``
 falls, so the overshoot of the release never sets it. The count saturates at 255 with ``overflow``.
 
-A ``start`` during a running test clears the count and the flag and counts again from the restart, while ``load_on``
-stays high, so no new load edge is applied. A restart during the settling counts the periods from the restart to the
-fall of ``below``. A restart during the hold comes after ``below`` has already fallen, so the count then ends only
-at the next rise and fall of ``below``, which is the next down event of the settled loop itself and measures no
-settling. Such events are normally further apart than 255 periods, so the count then stops at 255 with ``overflow``
-set, although the output never left the dead zone.
+``start`` must be high at exactly one rising edge of clk. The controller restarts the test at every clk edge at
+which ``start`` is high, so a ``start`` held high as a level restarts it at each edge, and ``done`` never rises
+while the level is held. A ``start`` during a running test clears the count and the flag and counts again from the
+restart, while ``load_on`` stays high, so no new load edge is applied. A restart during the settling counts the
+periods from the restart to the fall of ``below``. A restart during the hold comes after ``below`` has already
+fallen, so the count then ends only at the next rise and fall of ``below``, which is the next down event of the
+settled loop itself and measures no settling. Such events are normally further apart than 255 periods, so the count
+then stops at 255 with ``overflow`` set, although the output never left the dead zone.
 
 The controller has the ports below.
 
@@ -377,7 +387,7 @@ The controller has the ports below.
      - asynchronous reset, active low
    * - start
      - input
-     - starts a test, and restarts one that is running
+     - starts a test, and restarts one that is running; high at exactly one rising edge of clk
    * - above
      - input
      - upper comparator of the macro
@@ -389,7 +399,7 @@ The controller has the ports below.
      - test-load switch of the macro
    * - count[7:0]
      - output
-     - whole clock periods from load_on's edge to re-entry into the dead zone
+     - whole clock periods from load_on's edge to the fall of ``below``
    * - overflow
      - output
      - the count reached 255 before ``below`` rose and fell after the (re)start
@@ -400,16 +410,24 @@ The controller has the ports below.
      - output
      - count, overflow and flag are final
 
-A count of N means that the output was back above VrefL between N and N + 1 clock periods after the load edge.
-The testmode bench of the CI run of 5914b3c read 5, 6 and 5 at tt, ss_cold and ff_hot, with the flag clear. The
-row ``test_count`` compares the count with the recovery measured on the transistors in the same run.
+A count of N means that ``below`` fell between N and N + 1 clock periods after the load edge. The output re-entered
+the dead zone up to one period earlier. A fall of ``below`` before the first clk edge after the load edge is never
+sampled, and the count then reads 255 with ``overflow``.
+
+The testmode bench of the CI run of a6e3160 read 2, 2 and 1 at tt, ss_cold and ff_hot, for recoveries of 166.5,
+258 and 78.2 ns measured on the transistors, with the flag clear. Another run outside CI of the same logic with
+the transistors read 2, 3 and 1. The row ``test_count`` compares the count with the recovery measured on
+the transistors in the same run. The test runs on the bench's 0.5 mA base load, and the counts and the clear flag
+above hold on it. On a light load the recovery can trip the upper comparator and set the flag at slow and cold
+corners: on 50 uA with slow transistors at 1.62 V and -40 C it overshot VrefH by about 17 mV while the test was
+armed, and the flag was set on a part that meets every row.
 
 6. Typical curves
 =================
 
 All curves come from the sign-off's own runs and are drawn by ``doc/datasheet.py``, which also writes the tables
-of section 4 and the model's figures in section 7. The curves come from the CI run of 5914b3c on the extracted core,
-except the model's, which come from the runs of section 7 with the model fitted at each corner.
+of section 4 and the model's figures in section 7. The curves come from the CI run of a6e3160, those of the
+transistors on the extracted core and the model's from that run's model bench with the model fitted at each corner.
 
 .. figure:: datasheet/load_step.png
 
@@ -504,11 +522,17 @@ parameters of that time, and have not been run on the present model.
 
 Seven rows are unmet. Each stands in ``signoff/pending`` with its reason.
 
-**Undershoot at ff_hot.** The undershoot for the 0.5 to 10 mA step is 224.0 mV at ff_hot against 200 mV (190.1 mV
+**Undershoot at 125 C.** The undershoot for the 0.5 to 10 mA step is 224.0 mV at ff_hot against 200 mV (190.1 mV
 at tt and 156.5 mV at ss_cold), the worst of four clock phases in ``signoff sim`` of the step bench with the
 transient assist (section 1.1). Without the assist it was 241.5 mV. With the gate floating, the undershoot is close
-to dVg/(eta + s), where dVg is the gate swing from 0.5 to 10 mA and s the drain-voltage term of the pass device. The
-kit's pfet_01v8 swings 160 to 200 mV per decade at the current densities of a pass device at 125 C, so dVg is about
+to dVg/(eta + s), where dVg is the gate swing from 0.5 to 10 mA and s the drain-voltage term of the pass device.
+The row also fails at 125 C with typical and slow transistors and at 1.62 V, outside the signed-off corners,
+because dVg is set by temperature: it is about 245 mV at 125 C with every process and supply, against about
+194 mV at 27 C. In runs outside CI of the whole circuit with the extracted core, with the step at four phases of
+the clock from a settled 0.5 mA, the worst phase gave 228.5 mV with typical transistors at 1.8 V, 230.5 mV with
+slow transistors at 1.62 V (resistors and capacitors high) and 231.6 mV with fast transistors at 1.62 V, all at
+125 C. The step bench runs only at the three corners of section 4, so no CI run shows these. The kit's pfet_01v8
+swings 160 to 200 mV per decade at the current densities of a pass device at 125 C, so dVg at ff_hot is about
 247 mV nearly independent of the width, and 200 mV would need eta of about 1.16, which no coupling capacitor gives.
 Three sizings of the pass device and Cc were simulated, with the ff_hot undershoot below.
 

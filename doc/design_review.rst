@@ -265,6 +265,12 @@ met, and their reasons are given there.
      - ``hold`` bench with the corner-true bias at every corner, row ``hold_pulses`` (pulses of any width on both
        outputs); ``enable`` bench at eight phases (rows ``enable_phase``, ``startup_floor_phase``) and ``static``
        bench at every corner.
+   * - 31
+     - The documents gave the undershoot miss at ff_hot alone, though it fails at 125 C at every process, and
+       test-mode counts from before the assist.
+     - moderate
+     - Documents corrected.
+     - Not in CI: the step bench runs at the signed-off corners alone.
 
 The same reading asked for the repairs below, which the table above does not hold. Each is listed with the test or
 run that shows it.

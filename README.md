@@ -97,44 +97,41 @@ and its status, and names the netlist and the run of each figure.
 | phase_gen phase_gap            | at least 1 ns   | 5.498                | 7.899                | 4.335                | met              | extracted layout, CI run of a6e3160               |
 <!-- end of results -->
 
-The figures above come from the CI run of 5914b3c. `make datasheet` writes the table from the sign-off's run folders
-(`build/signoff/NAME/`, one for each configuration), together with the datasheet, `doc/datasheet.rst`, which also
-gives the electrical characteristics, the test mode, the main curves, the layout and what is estimated. "Extracted
-core" means the whole circuit with the three drawn blocks from their extracted layouts (capacitance only) and the
-other blocks from their schematics, which signoff labels "on the schematic" in its own tables. "Extracted layout"
-means a drawn block alone. The row `pump_up` came after that run. A `signoff run` of the charge pump's configuration
-on commit 1e9bfeb gave 45.1, 33.2 and 57.1 uA at tt, ss_cold and ff_hot.
+The figures above come from the CI run of a6e3160, one run of `.ci/run` on a clean clone of that commit.
+`make datasheet` writes the table from the sign-off's run folders (`build/signoff/NAME/`, one for each
+configuration), together with the datasheet, `doc/datasheet.rst`, which also gives the electrical characteristics,
+the test mode, the main curves, the layout and what is estimated. "Extracted core" means the whole circuit with the
+three drawn blocks from their extracted layouts (capacitance only) and the other blocks from their schematics, which
+signoff labels "on the schematic" in its own tables. "Extracted layout" means a drawn block alone.
 
-Three rows are not met and stand in `signoff/pending`, each after three recorded attempts. The undershoot at ff_hot
-is 241.5 mV against 200 mV (`doc/failures/pass-gate-swing.rst`). After a release from 10 mA to 50 uA the output is
-still 168 to 200 mV above VrefH 3 us later (`doc/failures/release-minimum-load.rst`). The reference taps move by
-8.0 to 13.6 mV through the step and release against the project's 2 mV (`doc/failures/tap-kick.rst`). Two budgets
-of the plan for the extracted phase generator and mismatch runs of the hold bench are also listed there. Each
-block's shortest bench was also run at the crossing corners outside CI (`doc/crossings.rst`), and the records that
-are too long for CI run on the model (`doc/model-records.rst`).
-
-Runs of `signoff sim` put three more rows on that list. Until the transient assist is in the circuit, the step
-matrix's release from 10 mA to 50 uA overshoots by 355.2 mV at ff_hot (on commit 1b0dc24) and 252.2 mV at ss_cold
-(on d50406e) and leaves the output above the dead zone at the next edge, and the static bench prints no count of
-assist events. The test-mode bench runs its one test at the clock phase where `step_ctrl` raises `load_on`. On
-1b0dc24 the macro often did not start at ss_cold, because a fall of `below` cleared the pump's start-up latch, and
-`bias_ready` of d50406e mends it (`doc/failures/startup-latch-cleared.rst`).
+The rows that are not met stand in `signoff/pending` with their reasons. The undershoot is 224 mV at ff_hot against
+200 mV. The row also fails at 125 C with typical and slow transistors and at 1.62 V, outside the signed-off corners,
+because the pass gate's swing dVg is set by temperature: runs outside CI of the whole circuit with the extracted
+core gave 228.5 to 231.6 mV at 125 C (`doc/failures/pass-gate-swing.rst`). After a release from 10 mA to 50 uA the
+output overshoots by up to 298.3 mV against 250 mV, and at ss_cold it is still 17.6 mV above VrefH 3 us later
+(`doc/failures/release-minimum-load.rst`). The reference taps move by 7.1 to 11.3 mV through the step and release
+against the project's 2 mV (`doc/failures/tap-kick.rst`). The two mismatch rows of the assist's thresholds show as
+not run in that CI run and stand there with the figures of `signoff sim` runs of the assist bench. Two budgets of
+the plan for the extracted phase generator, mismatch runs of the hold bench, the test mode at more than one clock
+phase and the CPU budget of CI are also listed there. Each block's shortest bench was also run at the crossing
+corners outside CI (`doc/crossings.rst`), and the records that are too long for CI run on the model
+(`doc/model-records.rst`).
 
 ## 3. Ports
 
 The macro `vashi_ldo` has the following ports. Logic ports swing from vss to vin.
 
-| Port    | Direction | Description                                          |
-|---------|-----------|------------------------------------------------------|
-| vin     | supply    | 1.62 to 1.98 V input rail                            |
-| vss     | ground    | ground                                               |
-| vout    | output    | 1.20 V, 200 pF off-macro, 50 uA to 10 mA             |
-| vref    | input     | 1.25 V bench reference                               |
-| clk     | input     | 10 MHz clock for the phases and the controller      |
-| en      | input     | enable, active high                                  |
-| load_on | input     | test-load switch, driven by `step_ctrl`              |
-| above   | output    | vout above VrefH (1.21 V), to `step_ctrl`            |
-| below   | output    | vout below VrefL (1.19 V), to `step_ctrl`            |
+| Port    | Direction | Description                                                                                     |
+|---------|-----------|-------------------------------------------------------------------------------------------------|
+| vin     | supply    | 1.62 to 1.98 V input rail                                                                       |
+| vss     | ground    | ground                                                                                          |
+| vout    | output    | 1.20 V, 200 pF off-macro, 50 uA to 10 mA                                                        |
+| vref    | input     | 1.25 V bench reference                                                                          |
+| clk     | input     | 10 MHz clock for the phases and the controller                                                  |
+| en      | input     | enable, active high; must rise only once vin is in range and stay low until vout has discharged |
+| load_on | input     | test-load switch, driven by `step_ctrl`                                                         |
+| above   | output    | vout above VrefH (1.21 V), to `step_ctrl`                                                       |
+| below   | output    | vout below VrefL (1.19 V), to `step_ctrl`                                                       |
 
 ## 4. Layout
 
