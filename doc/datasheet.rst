@@ -419,8 +419,8 @@ The testmode bench of the CI run of a6e3160 read 2, 2 and 1 at tt, ss_cold and f
 the transistors read 2, 3 and 1. The row ``test_count`` compares the count with the recovery measured on
 the transistors in the same run. The test runs on the bench's 0.5 mA base load, and the counts and the clear flag
 above hold on it. On a light load the recovery can trip the upper comparator and set the flag at slow and cold
-corners: on 50 uA with slow transistors at 1.62 V and -40 C it overshot VrefH by about 17 mV while the test was
-armed, and the flag was set on a part that meets every row.
+corners: in a run outside CI on 50 uA with slow transistors at 1.62 V and -40 C it overshot VrefH by about 17 mV
+while the test was armed, and the flag was set on a part without a fault.
 
 6. Typical curves
 =================
